@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile  alarmsense build, benches and checks
+# ============================================================================
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CONFIG     := signoff/alarmsense.toml
+KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL        := rtl/as_logic.sv
+BUILT      := build/as_logic.vvp build/threshold_rise.vvp build/threshold_fall.vvp build/as_logic.spice
+
+.PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
+
+all: $(BUILT)
+
+# ---- logic for the benches ---------------------------------------------------
+build/as_logic.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s as_logic $(RTL)
+
+build/threshold_%.vvp: bench/threshold_top.sv bench/threshold_ctl.sv $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s threshold_top -P threshold_top.FALL=$(if $(filter fall,$*),1,0) $^
+
+# ---- logic as kit cells, for the power bench ---------------------------------
+build/as_logic.json: $(RTL)
+	@mkdir -p build
+	yosys -q -p "read_slang $(RTL); synth -top as_logic -flatten; \
+	  dfflibmap -liberty $(KIT_LIB); abc -liberty $(KIT_LIB); \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean; write_json $@"
+
+build/as_logic.spice: build/as_logic.json tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $(KIT_SPICE) as_logic $@
+
+# ---- benches -----------------------------------------------------------------
+typ: all
+	signoff sim $(CONFIG) step --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+corners mismatch core model tester datasheet:
+	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
+	@exit 2
+
+clean:
+	rm -rf build

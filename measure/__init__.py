@@ -1,0 +1,1 @@
+"""Measurements of the alarmsense benches, read from the decks' wrdata output."""

@@ -1,0 +1,117 @@
+// ============================================================================
+// as_logic.sv  alarmsense mode selection
+// ============================================================================
+`timescale 1ns / 1ps
+
+module as_logic #(
+    parameter int DEBOUNCE = 4,
+    parameter int HOLDOFF  = 128
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    input  logic       sat_s,
+    input  logic       sat_i,
+    input  logic       q_hi,
+    input  logic       tm,
+    output logic       mode_hi,
+    output logic       hys,
+    output logic       tsel,
+    output logic [2:0] test_out
+);
+
+    // ---- synchronisers -----------------------------------------------------
+    logic [4:0] meta, sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= '0;
+            sync <= '0;
+        end else begin
+            meta <= {tm, q_hi, sat_i, sat_s, cmp};
+            sync <= meta;
+        end
+    end
+
+    logic cmp_s, sat_s_s, sat_i_s, q_hi_s, tm_s;
+    assign {tm_s, q_hi_s, sat_i_s, sat_s_s, cmp_s} = sync;
+
+    // ---- hold-off after reset ----------------------------------------------
+    // The analog needs time to settle, so the decision is held low and MODE_HI high.
+    logic [$clog2(HOLDOFF+1)-1:0] holdoff;
+    logic                         ready;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            holdoff <= '0;
+        else if (!ready)
+            holdoff <= holdoff + 1'b1;
+    end
+
+    assign ready = (holdoff == HOLDOFF[$bits(holdoff)-1:0]);
+
+    // ---- comparator debounce -----------------------------------------------
+    localparam int CW = $clog2(DEBOUNCE);
+    logic          dec;
+    logic [CW-1:0] dec_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dec       <= 1'b0;
+            dec_count <= '0;
+        end else if (!ready || cmp_s == dec) begin
+            dec_count <= '0;
+        end else if (dec_count == CW'(DEBOUNCE - 1)) begin
+            dec       <= cmp_s;
+            dec_count <= '0;
+        end else begin
+            dec_count <= dec_count + 1'b1;
+        end
+    end
+
+    // ---- saturation flags --------------------------------------------------
+    // A flag sets on the first high sample and clears after DEBOUNCE low ones, so a
+    // detector level near VSAT cannot toggle MODE_HI at the clock rate.
+    logic [1:0]    sat_raw, sat_flag;
+    logic [CW-1:0] sat_count [2];
+
+    assign sat_raw = {sat_i_s, sat_s_s};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sat_flag     <= '0;
+            sat_count[0] <= '0;
+            sat_count[1] <= '0;
+        end else begin
+            for (int path = 0; path < 2; path++) begin
+                if (sat_raw[path]) begin
+                    sat_flag[path]  <= 1'b1;
+                    sat_count[path] <= '0;
+                end else if (sat_flag[path]) begin
+                    if (sat_count[path] == CW'(DEBOUNCE - 1)) begin
+                        sat_flag[path]  <= 1'b0;
+                        sat_count[path] <= '0;
+                    end else begin
+                        sat_count[path] <= sat_count[path] + 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // ---- outputs -----------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_hi  <= 1'b1;
+            hys      <= 1'b0;
+            tsel     <= 1'b0;
+            test_out <= '0;
+        end else begin
+            mode_hi  <= !ready | dec | (|sat_flag) | q_hi_s;
+            hys      <= dec;
+            tsel     <= tm_s;
+            test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
+        end
+    end
+
+endmodule

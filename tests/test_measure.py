@@ -1,0 +1,177 @@
+# ============================================================================
+# test_measure.py  tests of the bench measurements
+# ============================================================================
+import math
+from pathlib import Path
+
+import pytest
+
+from measure import rejection, step, threshold
+from measure.waves import MeasureError, crossings, read_table, value_at
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP_COLUMNS = ["ci_db", "mode_hi", "sat_s", "sat_i", "vdda"]
+THRESHOLD_COLUMNS = ["ci_db", "mode_hi", "strobe", "vdda"]
+
+
+def step_case(name):
+    return step.judge(read_table(CASES / name, STEP_COLUMNS))
+
+
+def threshold_case(name):
+    return threshold.trials(read_table(CASES / name, THRESHOLD_COLUMNS))
+
+
+# ---- reading tables -----------------------------------------------------------
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError, match="no such file"):
+        read_table(CASES / "absent.txt", STEP_COLUMNS)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(CASES / "step_garbled.txt", STEP_COLUMNS)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column strobe"):
+        read_table(CASES / "step_good.txt", ["strobe"])
+
+
+def test_short_row_fails(tmp_path):
+    text = (CASES / "step_good.txt").read_text().split("\n")
+    text[5] = " ".join(text[5].split()[:-1])
+    (tmp_path / "short.txt").write_text("\n".join(text))
+    with pytest.raises(MeasureError, match="fields"):
+        read_table(tmp_path / "short.txt", STEP_COLUMNS)
+
+
+def test_crossings_of_a_sine():
+    scale = [n * 1e-9 for n in range(1001)]
+    values = [math.sin(2 * math.pi * 5e6 * time) for time in scale]
+    found = crossings(scale, values, 0.5)
+    assert [sense for _, sense in found] == [1, -1, 1, -1, 1, -1, 1, -1, 1, -1]
+    assert found[0][0] == pytest.approx(1 / 12 / 5e6, abs=1e-10)
+    assert found[1][0] == pytest.approx(5 / 12 / 5e6, abs=1e-10)
+
+
+def test_value_outside_the_data_fails():
+    with pytest.raises(MeasureError):
+        value_at([0, 1], [0, 1], 2)
+
+
+# ---- step ---------------------------------------------------------------------
+
+def test_step_good():
+    figures = step_case("step_good.txt")
+    assert figures["correct"] == 1 and figures["lo_ok"] == 1 and figures["hi_ok"] == 1
+    # MODE_HI rises 4 us after the step down and falls 7 us after the step back: the worst is 7
+    assert figures["settle_us"] == pytest.approx(7.0, abs=0.06)
+    assert figures["sat_s_seen"] == 0 and figures["sat_i_seen"] == 0
+
+
+def test_step_worst_settle_in_either_order():
+    # 12 us to rise and 3 us to fall: the worst is now the first step
+    figures = step_case("step_slow_rise.txt")
+    assert figures["settle_us"] == pytest.approx(12.0, abs=0.06)
+    assert figures["correct"] == 1
+
+
+def test_step_chatter_is_not_correct():
+    figures = step_case("step_chatter.txt")
+    assert figures["correct"] == 0
+    assert figures["lo_ok"] == 1 and figures["hi_ok"] == 1
+
+
+def test_step_swapped_paths_are_caught():
+    figures = step_case("step_swapped.txt")
+    assert figures["correct"] == 0 and figures["lo_ok"] == 0 and figures["hi_ok"] == 0
+    assert math.isnan(figures["settle_us"])
+
+
+def test_step_dead_detector():
+    figures = step_case("step_dead.txt")
+    assert figures["correct"] == 0 and figures["hi_ok"] == 0 and figures["lo_ok"] == 1
+    assert math.isnan(figures["settle_us"])
+
+
+def test_step_saturation_flag_is_reported():
+    figures = step_case("step_sat.txt")
+    assert figures["sat_i_seen"] == 1 and figures["sat_s_seen"] == 0
+
+
+def test_step_without_a_step_fails():
+    with pytest.raises(MeasureError, match="no C-I step"):
+        step_case("step_flat.txt")
+
+
+def test_step_main_fails_on_a_missing_table(tmp_path, capsys):
+    assert step.main([str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+# ---- threshold ----------------------------------------------------------------
+
+def test_threshold_rise_and_fall():
+    rise = threshold.bisect(threshold_case("threshold_rise.txt"), falling=False)
+    fall = threshold.bisect(threshold_case("threshold_fall.txt"), falling=True)
+    assert rise == pytest.approx(-9.28125, abs=1e-6)
+    assert abs(rise - -9.3) <= 0.125
+    assert fall == pytest.approx(-7.78125, abs=1e-6)
+    figures = threshold.analyse(read_table(CASES / "threshold_rise.txt", THRESHOLD_COLUMNS),
+                                read_table(CASES / "threshold_fall.txt", THRESHOLD_COLUMNS))
+    assert figures["hysteresis_db"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_threshold_swapped_paths_are_caught():
+    with pytest.raises(MeasureError, match="swapped"):
+        threshold.bisect(threshold_case("threshold_swapped.txt"), falling=False)
+
+
+def test_threshold_run_of_the_wrong_direction_fails():
+    with pytest.raises(MeasureError, match="first trial"):
+        threshold.bisect(threshold_case("threshold_rise.txt"), falling=True)
+
+
+def test_threshold_off_middle_trial_fails():
+    found = threshold_case("threshold_rise.txt")
+    found[2] = (found[2][0] + 0.5, found[2][1])
+    with pytest.raises(MeasureError, match="not the middle"):
+        threshold.bisect(found, falling=False)
+
+
+def test_threshold_short_bisection_fails():
+    with pytest.raises(MeasureError, match="bracket"):
+        threshold.bisect(threshold_case("threshold_rise.txt")[:4], falling=False)
+
+
+def test_threshold_no_trials_fails():
+    with pytest.raises(MeasureError, match="no trial"):
+        threshold.bisect([], falling=False)
+
+
+# ---- rejection ------------------------------------------------------------------
+
+def test_rejection_of_a_known_ladder():
+    figures = rejection.analyse(read_table(CASES / "rejection_ladder.txt", ["lpf_db", "path_db"]))
+    # 40 dB a decade above 6 MHz: 20 MHz lies 20.9 dB down, 5 MHz is flat
+    assert figures["rejection_db"] == pytest.approx(40 * math.log10(20 / 6), abs=0.05)
+    assert figures["loss_5m_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["path_gain_5m_db"] == pytest.approx(27.5, abs=1e-6)
+
+
+def test_rejection_sign_follows_the_frequencies(tmp_path):
+    text = (CASES / "rejection_ladder.txt").read_text().split("\n")
+    rows = [line.split() for line in text[1:] if line.strip()]
+    flipped = [text[0]] + [" ".join([row[0], row[1], str(55.0 - float(row[2]))]) for row in rows]
+    (tmp_path / "rejection.txt").write_text("\n".join(flipped) + "\n")
+    figures = rejection.analyse(read_table(tmp_path / "rejection.txt", ["lpf_db", "path_db"]))
+    assert figures["rejection_db"] < 0
+
+
+def test_rejection_sweep_must_reach_20_mhz(tmp_path):
+    text = (CASES / "rejection_ladder.txt").read_text().split("\n")
+    (tmp_path / "rejection.txt").write_text("\n".join(text[:30]) + "\n")
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        rejection.analyse(read_table(tmp_path / "rejection.txt", ["lpf_db", "path_db"]))
