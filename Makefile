@@ -7,7 +7,8 @@ CONFIG     := signoff/alarmsense.toml
 KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RTL        := rtl/as_logic.sv
-BUILT      := build/as_logic.vvp build/threshold_rise.vvp build/threshold_fall.vvp build/as_logic.spice
+SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
+BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
 .PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
 
@@ -18,9 +19,14 @@ build/as_logic.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s as_logic $(RTL)
 
-build/threshold_%.vvp: bench/threshold_top.sv bench/threshold_ctl.sv $(RTL)
+# controllers of the search benches: 0 threshold rise, 1 threshold fall, 2 carrier
+SEARCH_threshold_rise := 0
+SEARCH_threshold_fall := 1
+SEARCH_sensitivity    := 2
+
+$(SEARCHES): build/%.vvp: bench/search_top.sv bench/threshold_ctl.sv bench/sensitivity_ctl.sv $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -o $@ -s threshold_top -P threshold_top.FALL=$(if $(filter fall,$*),1,0) $^
+	iverilog -g2012 -o $@ -s search_top -P search_top.SEARCH=$(SEARCH_$*) $(filter %.sv,$^)
 
 # ---- logic as kit cells, for the power bench ---------------------------------
 build/as_logic.json: $(RTL)

@@ -37,13 +37,13 @@ XL1   to2     0 0 vload vload l1 sky130_fd_sc_hd__buf_2
 XL2   to1     0 0 vload vload l2 sky130_fd_sc_hd__buf_2
 XL3   to0     0 0 vload vload l3 sky130_fd_sc_hd__buf_2
 
-.tran 1n 30u 0 2n
-.meas tran i_analog avg i(VDDA) from=20u to=30u
-.meas tran i_logic  avg i(VDDD) from=20u to=30u
-.meas tran v_supply avg v(vdda) from=20u to=30u
+.tran 1n 20u 0 2n
 .control
-save i(VDDA) i(VDDD)
+save i(VDDA) i(VDDD) v(vdda)
 run
+meas tran i_analog avg i(VDDA) from=15u to=20u
+meas tran i_logic  avg i(VDDD) from=15u to=20u
+meas tran v_supply avg v(vdda) from=15u to=20u
 let analog_mw = -i_analog * v_supply * 1e3
 let logic_mw  = -i_logic * v_supply * 1e3
 let total_mw  = analog_mw + logic_mw

@@ -175,3 +175,82 @@ def test_rejection_sweep_must_reach_20_mhz(tmp_path):
     (tmp_path / "rejection.txt").write_text("\n".join(text[:30]) + "\n")
     with pytest.raises(MeasureError, match="outside the sweep"):
         rejection.analyse(read_table(tmp_path / "rejection.txt", ["lpf_db", "path_db"]))
+
+
+# ---- stability and deck logs ----------------------------------------------------------
+
+def test_least_margin_in_either_order():
+    from measure.stability import least
+    assert least({"pm_lpf_deg": 64.8, "pm_amp_deg": 52.0, "pm_core_deg": 70.1}) == 52.0
+    assert least({"pm_lpf_deg": 52.0, "pm_amp_deg": 64.8, "pm_core_deg": 70.1}) == 52.0
+    assert least({"pm_lpf_deg": 70.1, "pm_amp_deg": 64.8, "pm_core_deg": 52.0}) == 52.0
+
+
+def test_least_margin_needs_numbers():
+    from measure.stability import least
+    with pytest.raises(MeasureError):
+        least({})
+    with pytest.raises(MeasureError, match="not a number"):
+        least({"pm_lpf_deg": float("nan"), "pm_amp_deg": 60.0})
+
+
+def test_log_values_take_the_last_line_of_a_name():
+    from measure.ngspice import values
+    text = "pm_lpf_deg = 4.1e+01\nnoise\npm_lpf_deg = 6.48e+01\nvdd = 1.8 V\npm_core_deg =   -12.5\n"
+    assert values(text) == {"pm_lpf_deg": 64.8, "pm_core_deg": -12.5}
+
+
+# ---- sensitivity ----------------------------------------------------------------------
+
+SENSITIVITY_COLUMNS = ["level_db", "ci_db", "mode_hi", "strobe", "vdda"]
+
+
+def test_sensitivity_of_a_known_channel():
+    from measure import sensitivity
+    found = sensitivity.levels(read_table(CASES / "sensitivity_good.txt", SENSITIVITY_COLUMNS))
+    carrier_mv = sensitivity.smallest(found)
+    # passes above 6.4 dB re 1 mV (2.09 mV); the answer is the smallest passing level found
+    assert 20 * math.log10(carrier_mv) == pytest.approx(6.5, abs=1e-6)
+    assert 2.09 <= carrier_mv <= 2.09 * 10 ** (0.25 / 20)
+
+
+def test_sensitivity_with_a_lost_decision_fails():
+    from measure import sensitivity
+    with pytest.raises(MeasureError, match="only one"):
+        sensitivity.levels(read_table(CASES / "sensitivity_cut.txt", SENSITIVITY_COLUMNS))
+
+
+def test_sensitivity_when_nothing_passes():
+    from measure import sensitivity
+    found = [(2.0, False), (8.0, False), (11.0, False), (12.5, False), (13.25, False), (13.625, False), (13.8125, False)]
+    with pytest.raises(MeasureError, match="no level passed"):
+        sensitivity.smallest(found)
+
+
+# ---- saturation -----------------------------------------------------------------------
+
+SATURATION_COLUMNS = ["carrier", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
+
+
+def saturation_case(name):
+    from measure import saturation
+    return saturation.judge(read_table(CASES / name, SATURATION_COLUMNS))
+
+
+def test_saturation_good():
+    assert saturation_case("saturation_good.txt") == {"quiet_ok": 1, "flags_ok": 1, "cmp_low_at_40mv": 1}
+
+
+def test_saturation_dead_detector_is_caught():
+    figures = saturation_case("saturation_dead.txt")
+    assert figures["flags_ok"] == 0 and figures["quiet_ok"] == 1
+
+
+def test_saturation_flag_at_20mv_is_caught():
+    figures = saturation_case("saturation_early.txt")
+    assert figures["quiet_ok"] == 0 and figures["flags_ok"] == 1
+
+
+def test_saturation_without_a_carrier_step_fails():
+    with pytest.raises(MeasureError, match="never changes"):
+        saturation_case("saturation_flat.txt")

@@ -58,6 +58,35 @@ def threshold_table(name, falling, switch_db, swapped=False):
     write(name, ["time", "v(ci_db)", "v(mode_hi)", "v(strobe)", "v(vdda)"], rows)
 
 
+def sensitivity_table(name, passes_above_db, drop_last=False):
+    """A trace of the carrier bisection on an ideal channel that decides right above a level."""
+    rows, time, low, high = [], 0.0, -10.0, 14.0
+    while high - low > 0.25:
+        level = 0.5 * (low + high)
+        passed = level > passes_above_db
+        for ci_db, mode in ((-15.0, passed), (-3.0, not passed)):
+            for step in range(40):
+                strobe = VDD if step == 30 else 0.0
+                rows.append((time, level, ci_db, VDD if mode else 0.0, strobe, VDD))
+                time += 100e-9
+        if passed:
+            high = level
+        else:
+            low = level
+    if drop_last:
+        rows = rows[:-40]
+    write(name, ["time", "v(level_db)", "v(ci_db)", "v(mode_hi)", "v(strobe)", "v(vdda)"], rows)
+
+
+def saturation_table(name, sat_s, sat_i, mode, carrier_step=True):
+    rows, time = [], 0.0
+    while time <= 50e-6 + 1e-12:
+        carrier = 0.04 if carrier_step and time >= 30e-6 else 0.02
+        rows.append((time, carrier, VDD * mode(time), VDD * sat_s(time), VDD * sat_i(time), 0.0, VDD))
+        time += 50e-9
+    write(name, ["time", "v(carrier)", "v(mode_hi)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
+
+
 def main():
     # MODE_HI: reset until 15 us, high 4 us after the step to -15 dB, low 7 us after the step back
     step_table("step_good.txt", lambda t: 1.0 if t < 15e-6 or 34e-6 <= t < 62e-6 else 0.0)
@@ -78,6 +107,19 @@ def main():
     threshold_table("threshold_rise.txt", falling=False, switch_db=-9.3)
     threshold_table("threshold_fall.txt", falling=True, switch_db=-7.8)
     threshold_table("threshold_swapped.txt", falling=False, switch_db=-9.3, swapped=True)
+
+    sensitivity_table("sensitivity_good.txt", passes_above_db=6.4)
+    sensitivity_table("sensitivity_cut.txt", passes_above_db=6.4, drop_last=True)
+
+    # flags low at 20 mV; high from 31 us and 32 us at 40 mV, MODE_HI from 31.5 us
+    saturation_table("saturation_good.txt", lambda t: float(t >= 31e-6), lambda t: float(t >= 32e-6),
+                     lambda t: float(t < 15e-6 or t >= 31.5e-6))
+    # the saturation detector never fires
+    saturation_table("saturation_dead.txt", lambda t: 0.0, lambda t: 0.0, lambda t: float(t < 15e-6))
+    # SAT_I set at 20 mV too
+    saturation_table("saturation_early.txt", lambda t: float(t >= 31e-6), lambda t: float(t >= 10e-6),
+                     lambda t: float(t < 15e-6 or t >= 31.5e-6))
+    saturation_table("saturation_flat.txt", lambda t: 0.0, lambda t: 0.0, lambda t: 0.0, carrier_step=False)
 
     # AC sweep: flat filter at -0.5 dB, falling 40 dB/decade above 6 MHz; Amp_S adds 28 dB
     rows = []

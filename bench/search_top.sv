@@ -1,11 +1,12 @@
 // ============================================================================
-// threshold_top.sv  mode logic with the bisection controller
+// search_top.sv  mode logic with an in-run search controller
 // ============================================================================
 `timescale 1ns / 1ps
 
-// Scalar ports only: d_cosim maps vector bits most significant first.
-module threshold_top #(
-    parameter bit FALL = 1'b0
+// SEARCH picks the controller: 0 threshold from MODE_LO, 1 threshold from MODE_HI,
+// 2 smallest carrier. Scalar ports only: d_cosim maps vector bits most significant first.
+module search_top #(
+    parameter int SEARCH = 0
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -15,6 +16,7 @@ module threshold_top #(
     output logic mode_hi,
     output logic hys,
     output logic tsel,
+    output logic high_ci,
     output logic strobe,
     output logic done,
     output logic c8, c7, c6, c5, c4, c3, c2, c1, c0
@@ -28,7 +30,14 @@ module threshold_top #(
         .mode_hi, .hys, .tsel, .test_out
     );
 
-    threshold_ctl #(.FALL(FALL)) u_ctl (.clk, .rst_n, .mode_hi, .code, .strobe, .done);
+    generate
+        if (SEARCH == 2) begin : g_carrier
+            sensitivity_ctl u_ctl (.clk, .rst_n, .mode_hi, .code, .high_ci, .strobe, .done);
+        end else begin : g_threshold
+            assign high_ci = 1'b0;
+            threshold_ctl #(.FALL(SEARCH == 1)) u_ctl (.clk, .rst_n, .mode_hi, .code, .strobe, .done);
+        end
+    endgenerate
 
     assign {c8, c7, c6, c5, c4, c3, c2, c1, c0} = code;
 

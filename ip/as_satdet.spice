@@ -1,0 +1,76 @@
+* ============================================================================
+* as_satdet.spice  saturation threshold and two hold comparators
+* ============================================================================
+* VSAT is the hold level of a replica follower whose gate sits a fixed
+* fraction of the steered Amp_I swing above VPDB, so the follower body effect
+* is the same as in the detectors at that level.
+.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I VBN_SW VBP_SW VBIN VPDB VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Threshold VSAT
+* ----------------------------------------------------------------------------
+* bias filters; a comparator edge must not move VSAT through the shared gates
+XRFP   VBP_SW VBPF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
+XCFP   VBPF   VDDA               sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XRFN   VBN_SW VBNF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
+XCFN   VBNF   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+
+* 0.78 of the steered swing: 5 uA through 0.78 x 16 x 5.96 kOhm above VPDB
+XMSA   XG     VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRS    XG     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=153
+
+* The shift current is taken back out of VPDB by a copy of itself, so VPDB
+* carries only the mismatch of the two copies.
+XMSB   GRT    VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMRD   GRT    GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMRM   VPDB   GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XCXG   XG     VSS                sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* replica detector, one follower driven and the other held off at VPDB
+XRPD   XG     VPDB   VSAT   VBNF   VDDA   VSS    as_pd
+
+* ----------------------------------------------------------------------------
+* Comparator S
+* ----------------------------------------------------------------------------
+XCMPS  HOLD_S VSAT SAT_S VBN_SW VBP_SW VDDA VSS as_satcmp
+
+* ----------------------------------------------------------------------------
+* Comparator I
+* ----------------------------------------------------------------------------
+XCMPI  HOLD_I VSAT SAT_I VBN_SW VBP_SW VDDA VSS as_satcmp
+.ends as_satdet
+
+* ----------------------------------------------------------------------------
+* Hold comparator
+* ----------------------------------------------------------------------------
+* OUT is high while IN is above REF. While OUT is high, about 1.2 uA is taken from
+* the mirror diode, which moves the trip point down by that current over the pair gm.
+.subckt as_satcmp IN REF OUT VBN_SW VBP_SW VDDA VSS
+
+* tail, 10 uA
+XMT    CT     VBP_SW VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=1   nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair, low threshold for the 0.2 to 0.9 V hold range, near weak inversion
+XMA    DA     IN     CT     VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB    O1     REF    CT     VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* mirror load
+XMLA   DA     DA     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMLB   O1     DA     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* hysteresis
+XMH    DA     VBN_SW HS     VSS  sky130_fd_pr__nfet_01v8 W=1  L=2   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMHS   HS     OUT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage, 5 uA
+XMCS   O2     O1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMCL   O2     VBP_SW VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* output inverters
+XMI1P  N1     O2     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMI1N  N1     O2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI2P  N2     N1     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMI2N  N2     N1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI3P  OUT    N2     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2   L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMI3N  OUT    N2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends as_satcmp

@@ -1,0 +1,52 @@
+# ============================================================================
+# stability.py  least phase margin over every feedback loop
+# ============================================================================
+"""The stability bench: each block's loop-gain deck in parallel, then the least margin.
+
+Each deck prints its block's least margin under the name in DECKS.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from measure import ngspice
+from measure.waves import MeasureError
+
+DECKS = {"stab_lpf": "pm_lpf_deg", "stab_amp": "pm_amp_deg", "stab_core": "pm_core_deg"}
+
+
+def least(margins):
+    """The smallest margin; every one must be a finite number."""
+    if not margins:
+        raise MeasureError("no loop was measured")
+    for name, value in margins.items():
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+    return min(margins.values())
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    try:
+        folder, header, netlist = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        jobs = {deck: ngspice.start(folder / deck, f"{deck} in the stability bench", header, netlist,
+                                    ngspice.body(root, root / "bench" / f"{deck}.sp")) for deck in DECKS}
+        margins = {}
+        for deck, figure in DECKS.items():
+            found = ngspice.values(ngspice.finish(jobs[deck], folder / deck))
+            if figure not in found:
+                raise MeasureError(f"{deck} printed no {figure}; see {folder / deck / 'run.log'}")
+            margins[figure] = found[figure]
+        figures = {**margins, "pm_min_deg": least(margins)}
+    except (KeyError, MeasureError) as error:
+        print(f"stability: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
