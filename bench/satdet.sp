@@ -7,7 +7,7 @@ satdet: VSAT margin, flag cases and comparator hysteresis
 .include ../ip/as_pd.spice
 .include ../ip/as_satdet.spice
 
-.param nu_s=494 nu_i=102
+.param nu_s=520 nu_i=102
 
 VDDA  vdda 0 pwl(0 0 1u {vdd})
 
@@ -62,14 +62,10 @@ XPDC  rcpg rcng holdc vbn vdda 0 as_pd
 * ----------------------------------------------------------------------------
 * Hysteresis: a slow sine around VSAT on a second detector
 * ----------------------------------------------------------------------------
-* It has its own bias stand-in so that its edges do not reach the main instance.
+* It has its own bias block so that its edges do not reach the main instance.
 VH    hh    0    sin(0.5 0.06 1e5 2e-6 0 -90)
-FHN   vdda  vbnh VSEN 1
-FHP   vbph  0    VSEN 1
-XMHN  vbnh  vbnh 0    0    sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHP  vbph  vbph vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VPDH  vpdh  0    0.8
-XSH   hh    0    sath satn vbnh vbph vbin vpdh vdda 0 as_satdet
+XBH   vbnh_gm vbnh vbph vbinh vpdh vdda 0 as_bias
+XSH   hh    0    sath satn vbnh vbph vbinh vpdh vdda 0 as_satdet
 
 * buffer input load on every flag
 CLS   sats  0    2.5f

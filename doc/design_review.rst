@@ -38,7 +38,8 @@ The table below lists the findings.
      - serious
      - HYS gain step of 1.2 to 1.5 dB; release rule for the detector separation; lo_ok
        judges both -3 dB segments.
-     - decide_5mv_lo row (step bench, lo_ok over both -3 dB segments); hysteresis stretch row.
+     - decide_5mv_lo row (step bench, lo_ok over both -3 dB segments); hys_step row
+       (bench/amp_ac.sp, 1.2 to 1.5 dB); hysteresis stretch row.
    * - R3
      - Switches at 0.9 to 1.1 V have no gate drive at ss_cold; a transmission gate at the
        input rectifies the interferer, and a HYS switch at the output common mode may not close.
@@ -54,7 +55,7 @@ The table below lists the findings.
      - Constant-gm current for the ladder only; amplifiers, bleeds and comparators on a
        swing-stable current; degenerated amplifiers; VSAT from a fully steered replica.
      - function and threshold rows at ss_cold; the step bench prints sat_s_seen and
-       sat_i_seen; saturation row (S1).
+       sat_i_seen; vsat_margin row (bench/satdet.sp, at least 3 dB); saturation rows (S1).
    * - R5
      - A constant-gm bleed falls to about 0.55 of typical at ss_cold, so the droop after
        -15 to -3 dB takes 15 to 21 us.
@@ -91,8 +92,8 @@ The table below lists the findings.
        MODE_HI pulses.
      - serious
      - Comparator hysteresis of at least 10 mV; a SAT flag clears after 4 low samples.
-     - rtl/as_logic.sv; bench/satdet.sp prints the comparator hysteresis; the step bench
-       counts every MODE_HI edge; the logic bench case is not built yet (pending).
+     - rtl/as_logic.sv; sat_hysteresis row (bench/satdet.sp, at least 10 mV); the step
+       bench counts every MODE_HI edge; the logic bench case is not built yet (pending).
    * - R11
      - The filter's RC spans 0.78 to 1.23 of typical, and 0.71 at low R, low C and -40 C,
        where the 20 MHz rejection is about 32.5 dB.
@@ -105,7 +106,8 @@ The table below lists the findings.
      - serious
      - A run at every corner where the 40 mV, -10 dB case must set both flags and the
        20 mV, -9 dB case must leave them low.
-     - saturation row of the project (bench/satdet.sp, sat_case_high and sat_case_low).
+     - saturation_flags and saturation_quiet rows (bench/saturation.sp, the whole channel
+       with its logic, at every corner).
    * - S2
      - Test mode never runs on transistors, so a miswired TEST pair passes every row; a
        sensitivity sweep with one in-band tone never flips and reads as sensitive to zero.
@@ -113,5 +115,6 @@ The table below lists the findings.
      - A tester bench with TM high: 5 MHz gives MODE_LO, 20 MHz gives MODE_HI, then the
        amplitude sweep, with MODE_HI set by a 20 MHz tone and released before each level;
        TEST_OUT checked.
-     - test-path gain row of the project (bench/amp_ac.sp); the tester bench is not built
-       yet (pending).
+     - test_path row (bench/amp_ac.sp, Amp_I's TEST pair within 0.5 dB of its signal
+       pair); the tester bench is not built yet (pending, with the release before each
+       sweep level in its description).

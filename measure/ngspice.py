@@ -3,8 +3,8 @@
 # ============================================================================
 """Decks that a command bench builds: the sign-off header and netlist first, then the body.
 
-A body's relative includes are taken from the deck's folder, and $ROOT is the root. ngspice
-keeps the first definition of a subcircuit, so the netlist's cells win over a body's own copies.
+A body's relative includes are read in, and $ROOT is the root. ngspice keeps the first
+definition of a subcircuit, so the netlist's cells win over a body's own copies.
 """
 
 import re
@@ -18,15 +18,25 @@ FAILED = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def body(root, deck):
-    """The deck without its title, with $ROOT and its relative includes made absolute."""
-    deck = Path(deck)
-    text = "\n".join(deck.read_text().split("\n")[1:]).replace("$ROOT", str(root))
+INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
 
-    def absolute(match):
-        return f"{match[1]}{(deck.parent / match[2]).resolve()}"
 
-    return re.sub(r"(?im)^(\.include\s+['\"]?)([^/'\"\s][^'\"\s]*)", absolute, text)
+def body(root, deck, inside=()):
+    """The deck without its title, with $ROOT made absolute and the project's own includes
+    read in. ngspice resolves a nested include against the wrong folder, so each relative
+    include is taken from the folder of the file that names it, as sign-off does for decks."""
+    deck = Path(deck).resolve()
+    if deck in inside:
+        raise MeasureError(f"{deck} includes itself")
+    lines = deck.read_text().replace("$ROOT", str(root)).split("\n")
+    kept = []
+    for line in lines if inside else lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match and not match[1].startswith("/"):
+            kept.append(body(root, deck.parent / match[1], (*inside, deck)))
+        else:
+            kept.append(line)
+    return "\n".join(kept)
 
 
 def start(folder, title, header, netlist, text, links=()):

@@ -254,3 +254,23 @@ def test_saturation_flag_at_20mv_is_caught():
 def test_saturation_without_a_carrier_step_fails():
     with pytest.raises(MeasureError, match="never changes"):
         saturation_case("saturation_flat.txt")
+
+
+def test_deck_body_reads_nested_includes_from_their_own_folder(tmp_path):
+    from measure.ngspice import body
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "bench" / "deck.sp").write_text("* title\n.include fixture.sp\n.include /abs/header.spice\nV1 a 0 1\n")
+    (tmp_path / "bench" / "fixture.sp").write_text("* fixture\n.include ../ip/block.spice\nR1 a b $ROOT\n")
+    (tmp_path / "ip" / "block.spice").write_text(".subckt block a\n.ends\n")
+    text = body(tmp_path, tmp_path / "bench" / "deck.sp")
+    assert ".subckt block a" in text and f"R1 a b {tmp_path}" in text
+    assert ".include /abs/header.spice" in text and "* title" not in text
+
+
+def test_deck_body_that_includes_itself_fails(tmp_path):
+    from measure.ngspice import body
+    (tmp_path / "deck.sp").write_text("* title\n.include loop.sp\n")
+    (tmp_path / "loop.sp").write_text("* loop\n.include loop.sp\n")
+    with pytest.raises(MeasureError, match="includes itself"):
+        body(tmp_path, tmp_path / "deck.sp")

@@ -43,9 +43,33 @@ voltage.
 
 ## 2. Results
 
+Every figure below is from the schematic, simulated in ngspice with junction areas and
+estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout.
+The table lists each row of the specification and of the project, its limit, and the worst
+figure at each corner.
+
 RESULTS_TABLE
 
-## 3. Use
+The rows that no bench measures yet are listed in signoff/pending: the Verilog-A model and its
+agreement, the logic's Icarus benches and its OpenROAD flow, and the drawn core.
+
+## 3. Design notes
+
+The blocks follow the architecture, with the departures below. Each was found in the
+blocks' own benches at tt, ss_cold and ff_hot.
+
+| Block | Departure | Effect |
+|---|---|---|
+| as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 520) to keep G_S L near 25 |
+| as_lpf3 | 34.9 dB from 15.3 MHz at tt, against 36 dB | the 20 MHz rejection of the carrier path is still 43 dB at tt |
+| as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is within 0.1 dB of linear at 75 mV and limits hard |
+| as_amp | Amp_I limits near 511 to 527 mV a side, not 375 to 420 mV | VSAT sits at 0.78 of the steered swing, so it stays between the 20 mV carrier's level and Amp_I's level at C-I = -15 dB |
+| as_amp | Amp_S's bandwidth is 21 MHz at tt, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; the 5 MHz gain falls by about 0.2 dB |
+| as_bias | VPDB is 0.88 V at tt rather than 0.80 V | the hold level at rest is near 0.27 V |
+
+The threshold is centred by the count of load units of Amp_S (notes/centring.md).
+
+## 4. Use
 
 Two commands do all the set-up on a fresh clone.
 
@@ -72,7 +96,7 @@ for each of them and stops if one is missing.
 `signoff run` ends in SIGNOFF OPEN while rows stand in signoff/pending; nothing here is signed
 off until it ends in SIGNOFF PASS.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Content |
 |---|---|
