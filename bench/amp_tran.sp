@@ -2,6 +2,7 @@ amp_tran: Amp_I compression at the threshold and limited level at 20 MHz
 * ============================================================================
 * amp_tran.sp  Amp_I large-signal response at 20 MHz
 * ============================================================================
+.include ../ip/as_bias.spice
 .include ../ip/as_amp.spice
 .include ../ip/as_pd.spice
 
@@ -10,16 +11,9 @@ amp_tran: Amp_I compression at the threshold and limited level at 20 MHz
 VDDA  vdda 0 pwl(0 0 1u {vdd})
 
 * ----------------------------------------------------------------------------
-* Bias stand-in
+* Bias
 * ----------------------------------------------------------------------------
-* 0.5 V over a 100 kOhm poly resistor gives the swing-stable reference.
-VREF  rsrc  0    0.5
-XRREF rsrc  rsen 0 sky130_fd_pr__res_high_po_0p35 l=107
-VSEN  rsen  0    0
-FREF  vdda  vbn  VSEN 1
-XMREF vbn   vbn  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VBIN  vbin  0    1.0
-VPDB  vpdb  0    0.8
+XBIAS vbn_gm vbn vbp_sw vbin vpdb vdda 0 as_bias
 
 * ----------------------------------------------------------------------------
 * 20 MHz source, 1 kOhm differential at 0.9 V common mode

@@ -2,6 +2,7 @@ lpf_ac: as_lpf3 frequency response, signal and test inputs
 * ============================================================================
 * lpf_ac.sp  as_lpf3 response, signal and test inputs
 * ============================================================================
+.include ../ip/as_bias.spice
 .include ../ip/as_gm.spice
 .include ../ip/as_lpf3.spice
 
@@ -10,18 +11,8 @@ lpf_ac: as_lpf3 frequency response, signal and test inputs
 * ============================================================================
 VDDA  vdda  0     {vdd}
 VIDD  vdda  vddf  0
-VBIN  vbin  0     1.0
 VTSEL tsel  0     0
-
-* constant-gm reference, stands in for as_bias
-XB1   vbn   vbn   0     0     sky130_fd_pr__nfet_01v8      W=2  L=1  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2   bp    vbn   bs    0     sky130_fd_pr__nfet_01v8      W=8  L=1  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB   bs    0     0     sky130_fd_pr__res_high_po_1p41  l=72
-XB3   vbn   bp    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  W=4  L=1  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB4   bp    bp    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  W=4  L=1  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1   su    su    vdda  vdda  sky130_fd_pr__pfet_01v8      W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2   su    vbn   0     0     sky130_fd_pr__nfet_01v8      W=1  L=1  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3   bp    su    vbn   0     sky130_fd_pr__nfet_01v8      W=1  L=1  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIAS vbn   vbn_sw vbp_sw vbin vpdb vdda 0  as_bias
 
 * ============================================================================
 * 1 kOhm differential sources at 0.9 V
