@@ -96,16 +96,44 @@ for each of them and stops if one is missing.
 `signoff run` ends in SIGNOFF OPEN while rows stand in signoff/pending; nothing here is signed
 off until it ends in SIGNOFF PASS.
 
-## 5. Layout of the repository
+CI runs `.ci/run`, which installs pytest, checks for the tools above and runs `make check` with
+an empty HOME. CI_TIME_LINE
+
+## 5. Benches
+
+The benches below are the ones that sign-off runs. Each whole-channel bench starts from a supply
+ramp, runs the logic in d_cosim with Icarus, and feeds the channel from a 1 kOhm differential
+source.
+
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| step | whole channel with its logic; C-I of -3, -15 and -3 dB at a 5 or 20 mV carrier | correct, lo_ok, hi_ok, settle_us |
+| threshold | whole channel; one run of rising trials from MODE_LO and one of falling trials from MODE_HI, each bisected to 0.25 dB by a controller in the run | rise_db, fall_db, hysteresis_db |
+| sensitivity | whole channel; the carrier bisected to 0.25 dB, each level judged at -15 dB and again at -3 dB | carrier_mv |
+| saturation | whole channel; 20 mV at -9 dB, then 40 mV at -10 dB | quiet_ok, flags_ok |
+| power | the macro with its logic as synthesised kit cells, 20 mV carrier at -3 dB | total_mw |
+| rejection | whole channel, .ac of the filter and Amp_S | rejection_db, loss_5m_db |
+| offset | as_core with as_bias; the I side ramped up and down at 0.2 mV/us | decision_mv, window_mv |
+| stability | each CMFB and bias loop opened with Tian's probe (bench/stab_lpf.sp, stab_amp.sp, stab_core.sp) | pm_min_deg |
+| startup | as_bias after supply ramps of 1 us and 1 ms | time_us |
+| amp_ac | both amplifiers, .ac | test_path_error_db, amp_i_hys_step_db, r_hys_ohm, r_tsel_ohm |
+| satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv |
+
+The planted fault tests/faults/lpf_bridge_crossed.patch cross-wires the filter's bridging
+capacitors, and the rejection row must then fail.
+
+## 6. Layout of the repository
+
+The repository holds the folders below.
 
 | Folder | Content |
 |---|---|
 | ip/ | one SPICE subcircuit per block; as_channel.spice is the analog top, alarmsense.spice the macro |
 | rtl/ | as_logic.sv, the mode logic |
-| bench/ | ngspice decks, and the bisection controller for the threshold bench |
+| bench/ | ngspice decks, the shared fixture of the channel benches, and the search controllers of the threshold and sensitivity benches |
 | measure/ | Python that reads the decks' output and prints figures |
 | tests/ | tests of measure/, their cases, and planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review |
 | notes/ | one note per design failure, with its cause and fix |
-| tools/ | the converter from the synthesised logic to SPICE |
+| tools/ | the converter from the synthesised logic to SPICE, and the generator of the results table |
