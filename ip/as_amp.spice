@@ -80,8 +80,14 @@ XMIN   TSELB  TSEL   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.
 * ----------------------------------------------------------------------------
 * Signal and test pairs
 * ----------------------------------------------------------------------------
-XSIG   INP    INN    CN     CP     TSELB  TSEL   HYS    VG     VBN_SW VDDA VSS as_amp_pair
-XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYS    VG     VBN_SW VDDA VSS as_amp_pair
+XSIG   INP    INN    CN     CP     TSELB  TSEL   HYSD   VG     VBN_SW VDDA VSS as_amp_pair
+XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYSD   VG     VBN_SW VDDA VSS as_amp_pair
+
+* HYS edge, 200 kOhm and 1 pF
+* A fast edge on the wide HYS switches kicks the degeneration string, and the
+* detector holds the kick: at 5 mV and 85 C each HYS edge flipped CMP again.
+XRHY   HYS    HYSD   VSS  sky130_fd_pr__res_high_po_0p35 l=215
+XCHY   HYSD   VSS           sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * ----------------------------------------------------------------------------
 * Output stage
