@@ -37,7 +37,9 @@ The table below lists the findings.
        4 to 7.6 mV apart at 85 C against a 5.5 mV offset budget.
      - serious
      - HYS gain step of 1.2 to 1.5 dB; release rule for the detector separation; lo_ok
-       judges both -3 dB segments.
+       judges both -3 dB segments. The first step run at ff_hot and 5 mV chattered on the
+       release, because each HYS edge kicked the detectors; HYS now switches in about
+       200 ns (notes/amp-hys-edge-kick.md).
      - decide_5mv_lo row (step bench, lo_ok over both -3 dB segments); hys_step row
        (bench/amp_ac.sp, 1.2 to 1.5 dB); hysteresis stretch row.
    * - R3
@@ -107,7 +109,8 @@ The table below lists the findings.
      - A run at every corner where the 40 mV, -10 dB case must set both flags and the
        20 mV, -9 dB case must leave them low.
      - saturation_flags and saturation_quiet rows (bench/saturation.sp, the whole channel
-       with its logic, at every corner).
+       with its logic, at every corner). saturation_flags is missed at ff_hot, where SAT_I
+       stays low (pending, notes/satdet-flag-i-at-ff-hot.md).
    * - S2
      - Test mode never runs on transistors, so a miswired TEST pair passes every row; a
        sensitivity sweep with one in-band tone never flips and reads as sensitive to zero.

@@ -45,27 +45,55 @@ voltage.
 
 Every figure below is from the schematic, simulated in ngspice with junction areas and
 estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout.
-The table lists each row of the specification and of the project, its limit, and the worst
-figure at each corner.
+The figures come from one run of `.ci/run` on a clean clone of the commit that slowed the HYS
+edge (`signoff run signoff/alarmsense.toml`, 2026-12-21, 33 minutes on 8 cores). The table
+lists each row of the specification and of the project, its limit, and the worst figure at
+each corner; tools/results_table.py wrote it from that run's spec/table.md and
+spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+| threshold | at least -11, at most -7 | -9.281 | -8.906 | -9.281 | dB | schematic | met on the schematic |
+| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
+| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
+| offset | at least -8, at most 8 | -4.66 to 4.319 |  |  | mV | schematic | met on the schematic |
+| rejection | at least 30 | 43.67 | 40.15 | 42.33 | dB | schematic | met on the schematic |
+| settling | at most 20 | 2.551 | 2.951 | 2.151 | us | schematic | met on the schematic |
+| power | at most 2.5 | 1.603 |  |  | mW | schematic | met on the schematic |
+| function_typ | at least 1 | 1 |  |  |  | schematic | met on the schematic |
+| function | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
+| stability | at least 45 | 53.44 | 56.11 | 52.77 | deg | schematic | met on the schematic |
+| startup | at most 10 | 0 | 0.1723 | 0 | us | schematic | met on the schematic |
+| sensitivity | at most 2.5 | 0.5914 | 0.5425 | 0.6732 | mV | schematic | met on the schematic (stretch) |
+| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic | met on the schematic (stretch) |
+| saturation_flags | at least 1 | 1 | 1 | 0 |  | schematic | missed on the schematic |
+| saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
+| vsat_margin | at least 3 | 4.156 | 3.429 | 4.502 | dB | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.14 | 19.9 | 27.41 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.01159 | 0.0109 | 0.01272 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.435 | 1.441 | 1.415 | dB | schematic | met on the schematic |
+
+One row is missed: at ff_hot a 40 mV carrier at C-I = -10 dB sets SAT_S, and MODE_HI with
+it, but not SAT_I (notes/satdet-flag-i-at-ff-hot.md). It stands in signoff/pending. That run
+ended in SIGNOFF FAIL for this row alone, before it was listed; every item that failed in it
+is now on the pending list.
 
 The rows that no bench measures yet are listed in signoff/pending: the Verilog-A model and its
 agreement, the logic's Icarus benches and its OpenROAD flow, and the drawn core.
 
 ## 3. Design notes
 
-The blocks follow the architecture, with the departures below. Each was found in the
-blocks' own benches at tt, ss_cold and ff_hot.
+The blocks follow the architecture, with the departures below. Each figure is from the
+schematic, in the block's own bench named in the table, at tt unless a corner is given.
 
-| Block | Departure | Effect |
-|---|---|---|
-| as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 520) to keep G_S L near 25 |
-| as_lpf3 | 34.9 dB from 15.3 MHz at tt, against 36 dB | the 20 MHz rejection of the carrier path is still 43 dB at tt |
-| as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is within 0.1 dB of linear at 75 mV and limits hard |
-| as_amp | Amp_I limits near 511 to 527 mV a side, not 375 to 420 mV | VSAT sits at 0.78 of the steered swing, so it stays between the 20 mV carrier's level and Amp_I's level at C-I = -15 dB |
-| as_amp | Amp_S's bandwidth is 21 MHz at tt, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; the 5 MHz gain falls by about 0.2 dB |
-| as_bias | VPDB is 0.88 V at tt rather than 0.80 V | the hold level at rest is near 0.27 V |
+| Block | Departure | Effect | Bench |
+|---|---|---|---|
+| as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 520) to keep G_S L near 25 | lpf_ac |
+| as_lpf3 | 35.4 dB from 15.3 MHz, against 36 dB | the 20 MHz rejection of the carrier path is still 43.7 dB (rejection row) | lpf_ac |
+| as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is 0.09 dB from linear at 75 mV and limits hard | amp_tran |
+| as_amp | Amp_I limits near 521 mV a side, not 375 to 420 mV | VSAT sits at 0.78 of a replica's steered swing, between the 20 mV carrier's level and Amp_I's level at C-I = -15 dB | amp_tran, satdet |
+| as_amp | Amp_S's bandwidth is 21 MHz, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; a single pole at 21 MHz takes 0.2 dB at 5 MHz | amp_ac |
+| as_bias | VPDB is 0.88 V rather than 0.80 V | the hold level at rest is near 0.27 V | startup |
 
 The threshold is centred by the count of load units of Amp_S (notes/centring.md).
 
@@ -97,7 +125,7 @@ for each of them and stops if one is missing.
 off until it ends in SIGNOFF PASS.
 
 CI runs `.ci/run`, which installs pytest, checks for the tools above and runs `make check` with
-an empty HOME. CI_TIME_LINE
+an empty HOME. On a clean clone it took 33 minutes on 8 cores.
 
 ## 5. Benches
 
