@@ -12,6 +12,8 @@ BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
 .PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
 
+JOBS       ?= 4
+
 all: $(BUILT)
 
 # ---- logic for the benches ---------------------------------------------------
@@ -51,7 +53,11 @@ signoff: all
 
 check: test signoff
 
-corners mismatch core model tester datasheet:
+# ---- corners and crossings, outside CI ---------------------------------------------
+corners: all
+	$(PYTHON) tools/corners.py --config signoff/crossings.toml --jobs $(JOBS) --out doc/corners.md
+
+mismatch core model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 
