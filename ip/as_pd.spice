@@ -19,6 +19,9 @@ XMB6  BLEED5  VBN_SW  BLEED6  VSS sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 
 XMB7  BLEED6  VBN_SW  BLEED7  VSS sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMB8  BLEED7  VBN_SW  VSS     VSS sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* hold capacitor, 4 pF
-XCH   HOLD    VSS             sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
+* hold capacitor, 4 pF in four units
+XCH1  HOLD    VSS             sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCH2  HOLD    VSS             sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCH3  HOLD    VSS             sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCH4  HOLD    VSS             sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 .ends as_pd
