@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
+.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet clean
 
 all: $(BUILT)
 
@@ -39,6 +39,20 @@ build/as_logic.json: $(RTL)
 build/as_logic.spice: build/as_logic.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(KIT_SPICE) as_logic $@
 
+# ---- drawn core ----------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core-layout:
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@test -s build/layout/as_core.mag
+
+core: core-layout all
+	signoff extract signoff/core.toml as_core
+	signoff run signoff/core.toml
+	signoff sim $(CONFIG) offset threshold -j 2
+
 # ---- benches -----------------------------------------------------------------
 typ: all
 	signoff sim $(CONFIG) step --corner tt
@@ -46,12 +60,13 @@ typ: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all core-layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 check: test signoff
 
-corners mismatch core model tester datasheet:
+corners mismatch model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

@@ -29,6 +29,7 @@ XBTSEL  TSEL    VSS VSS VDDA VDDA TSEL_A sky130_fd_sc_hd__buf_2
 * ---- estimated wire loads ----------------------------------------------------
 * 20 fF a net between blocks (about 100 um of met2 with its fringe); 40 fF on the long
 * runs from the pins to both paths and on the shared bias lines.
+* HOLD_S, HOLD_I and CMP_A carry the extracted wiring of the drawn core instead.
 CW01 INP      VSS 40f
 CW02 INN      VSS 40f
 CW03 TEST_INP VSS 40f
@@ -39,9 +40,6 @@ CW07 ASP      VSS 20f
 CW08 ASN      VSS 20f
 CW09 AIP      VSS 20f
 CW10 AIN      VSS 20f
-CW11 HOLD_S   VSS 20f
-CW12 HOLD_I   VSS 20f
-CW13 CMP_A    VSS 20f
 CW14 SAT_S_A  VSS 20f
 CW15 SAT_I_A  VSS 20f
 CW16 HYS_A    VSS 20f
