@@ -47,6 +47,7 @@ core-layout:
 	cd build/layout && rm -f *.mag && \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@test -s build/layout/as_core.mag
+	@! grep -i -E 'error|unrecognized|unknown|touch near' build/layout/magic.log
 
 core: core-layout all
 	signoff extract signoff/core.toml as_core
