@@ -212,30 +212,33 @@ proc plate {name which dir ch net} {
 }
 
 # ============================================================================
-# Hold capacitors, one common-centroid row
+# Hold capacitors, a common-centroid array of two rows
 # ============================================================================
+# Units of the lower row reach the tracks through the gaps of the upper row:
+# up into the gap between the rows, right, then up beside the upper unit.
 set hold_s 22.35
-set order {D S I I S S I I S D}
-set hold_x {}
-for {set k 0} {$k < 10} {incr k} {
-    set x [expr {12.105 + 25.5*$k}]
-    mim CH$k $hold_s $x 0
-    lappend hold_x $x
-    switch [lindex $order $k] {
-        S { plate CH$k top u 0 HOLD_S }
-        I { plate CH$k top u 0 HOLD_I }
-        D { plate CH$k top u 0 VSS }
-    }
+set hold_lower -25.5
+set lower {D S I I S D}
+set upper {D I S S I D}
+array set hold_net {D VSS S HOLD_S I HOLD_I}
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {12.105 + 27.0*$k}]
+    mim CHU$k $hold_s $x 0
+    plate CHU$k top u 0 $hold_net([lindex $upper $k])
+
+    mim CHL$k $hold_s $x $hold_lower
+    set xt [expr {$x - 0.73}]
+    set xg [expr {$x + 13.7}]
+    set yg [expr {$hold_lower + 12.75}]
+    rect metal4 [expr {$xt-0.5}] [expr {$hold_lower + $hold_s/2.0 - 0.5}] [expr {$xt+0.5}] [expr {$yg+0.4}]
+    rect metal4 [expr {$xt-0.5}] [expr {$yg-0.4}] [expr {$xg+0.4}] [expr {$yg+0.4}]
+    drop 0 $hold_net([lindex $lower $k]) $xg [expr {$yg-0.4}] 0.8
 }
 
-# bottom plates joined on metal3
-for {set k 0} {$k < 9} {incr k} {
-    set xa [expr {[lindex $hold_x $k] + $hold_s/2.0 + 0.83}]
-    set xb [expr {[lindex $hold_x [expr {$k+1}]] - $hold_s/2.0 - 0.83}]
-    rect metal3 $xa [expr {-$hold_s/2.0-0.2}] $xb [expr {$hold_s/2.0+0.2}]
-}
-plate CH0 bottom u 0 VSS
-plate CH9 bottom u 0 VSS
+# bottom plates, one metal3 plane on VSS
+rect metal3 0 [expr {$hold_lower - $hold_s/2.0 - 0.2}] [expr {12.105*2 + 27.0*5}] [expr {$hold_s/2.0 + 0.2}]
+plate CHU0 bottom u 0 VSS
+plate CHU5 bottom u 0 VSS
 
 # ============================================================================
 # Row N, NMOS
@@ -418,7 +421,7 @@ foreach {name s top bottom} {
     mim $name $s $cx $yc
     plate $name top d 2 $top
     plate $name bottom d 2 $bottom
-    set x [expr {$x + $s + 1.86 + 3.0}]
+    set x [expr {$x + $s + 1.86 + 1.5}]
 }
 
 # ============================================================================
