@@ -52,7 +52,7 @@ core-layout:
 core: core-layout all
 	signoff extract signoff/core.toml as_core
 	signoff run signoff/core.toml -j 2
-	signoff sim $(CONFIG) offset threshold -j 2
+	signoff sim $(CONFIG) offset threshold -j 1
 
 # ---- benches -----------------------------------------------------------------
 typ: all

@@ -1,10 +1,8 @@
 # ============================================================================
 # core.tcl  as_core layout, drawn by Magic in batch
 # ============================================================================
-# Devices come from the kit's own generators. Every device is one finger, and
-# its cell is placed by the lower-left corner of its FIXED_BBOX, so devices of a
-# group abut and share their guard rings. Terminals leave each row on metal2,
-# run along the channels on metal3, and cross between channels on metal4.
+# Each device cell is placed by the lower-left corner of its FIXED_BBOX, so the
+# devices of a row abut and share their guard rings.
 
 drc off
 load as_core
@@ -91,18 +89,14 @@ proc mos {name type w l x y} {
     set dev($name) [list $type $w $l $x $y]
 }
 
-# a row of abutted devices of one size; returns the centres
-proc row {prefix type w l x0 y names} {
+# a row of abutted devices of one size
+proc row {type w l x0 y names} {
     set pitch [expr {$l+1.43}]
-    set xs {}
     set i 0
     foreach n $names {
-        set x [expr {$x0 + $pitch/2.0 + $i*$pitch}]
-        mos $n $type $w $l $x $y
-        lappend xs $x
+        mos $n $type $w $l [expr {$x0 + $pitch/2.0 + $i*$pitch}] $y
         incr i
     }
-    return $xs
 }
 
 proc gate_offset {type} { expr {[string match nfet* $type] ? 0.275 : 0.32} }
@@ -246,7 +240,7 @@ plate CHU5 bottom u 0 VSS
 set yn 29.0
 
 # followers, ABBA between dummies
-row fol nfet_01v8 12 2 2.0 $yn {FD0 XPDS_XMFP XPDI_XMFP XPDI_XMFN XPDS_XMFN FD1}
+row nfet_01v8 12 2 2.0 $yn {FD0 XPDS_XMFP XPDI_XMFP XPDI_XMFN XPDS_XMFN FD1}
 ring_tap 2.0 $yn d 0 VSS
 foreach d {FD0 FD1} { dummy $d d 0 VSS }
 foreach {name s in} {XPDS_XMFP S INSP XPDI_XMFP I INIP XPDI_XMFN I ININ XPDS_XMFN S INSN} {
@@ -259,7 +253,7 @@ foreach {name s in} {XPDS_XMFP S INSP XPDI_XMFP I INIP XPDI_XMFN I ININ XPDS_XMF
 set bleeds {BD0}
 foreach s {S I} { for {set i 1} {$i <= 8} {incr i} { lappend bleeds XPD${s}_XMB$i } }
 lappend bleeds BD1
-row bleed nfet_01v8 2 1 25.58 $yn $bleeds
+row nfet_01v8 2 1 25.58 $yn $bleeds
 ring_tap 25.58 $yn d 0 VSS
 foreach d {BD0 BD1} { dummy $d d 0 VSS }
 foreach s {S I} {
@@ -271,7 +265,7 @@ foreach s {S I} {
 gate_line [lrange $bleeds 1 16]
 
 # common-mode sinks
-row sink nfet_01v8 2 4 72.32 $yn {XMS2P XMS2N}
+row nfet_01v8 2 4 72.32 $yn {XMS2P XMS2N}
 ring_tap 72.32 $yn d 0 VSS
 foreach {name out} {XMS2P OUTP XMS2N OUTN} {
     pin $name L d 0 VSS
@@ -281,7 +275,7 @@ foreach {name out} {XMS2P OUTP XMS2N OUTN} {
 
 # diode, replica and Schmitt NMOS
 mos XMCD nfet_01v8 1 4 88.895 $yn
-row repn nfet_01v8 1 1 91.61 $yn {XMRN1 XMRN2 XMN1 XMN2}
+row nfet_01v8 1 1 91.61 $yn {XMRN1 XMRN2 XMN1 XMN2}
 ring_tap 86.18 $yn d 0 VSS
 rect metal1 [expr {88.895+1.5}] [expr {$yn+0.3}] [expr {88.895+2.26}] [expr {$yn+0.89}]
 pin XMCD L d 0 VSS
@@ -312,7 +306,7 @@ set yp 61.5
 # input pairs of the three stages, ABBA between dummies
 set pairs {PD0 XP1P_1 XP1N_1 XP1N_2 XP1P_2 XP1P_3 XP1N_3 XP1N_4 XP1P_4 PD1
            XPMP_1 XPMN_1 XPMN_2 XPMP_2 PD2 XP2P_1 XP2N_1 XP2N_2 XP2P_2 PD3}
-row pair pfet_01v8_lvt 20 2 2.0 $yp $pairs
+row pfet_01v8_lvt 20 2 2.0 $yp $pairs
 ring_tap 2.0 $yp u 2 VDDA
 foreach d {PD0 PD1 PD2 PD3} { dummy $d u 2 VDDA }
 foreach name $pairs {
@@ -328,7 +322,7 @@ foreach name $pairs {
 
 # tail sources
 set tails {XPT1A XPT1B XPTMA XPTMB XPT2A XPT2B XPTC}
-row tail pfet_01v8 4 1 73.6 $yp $tails
+row pfet_01v8 4 1 73.6 $yp $tails
 ring_tap 73.6 $yp u 2 VDDA
 gate_line $tails
 pin XPT1A G u 2 VBP_SW
@@ -338,7 +332,7 @@ foreach {name tail} {XPT1A TAIL1 XPT1B TAIL1 XPTMA TAILM XPTMB TAILM XPT2A TAIL2
 }
 
 # common-mode pair
-row cmp pfet_01v8_lvt 10 2 93.61 $yp {XPCR XPCS}
+row pfet_01v8_lvt 10 2 93.61 $yp {XPCR XPCS}
 ring_tap 93.61 $yp u 2 VDDA
 pin XPCR L u 2 TAILC
 pin XPCR G d 1 REPLICA
@@ -348,7 +342,7 @@ pin XPCS G u 2 CM_SENSE
 pin XPCS R u 2 VSS
 
 # replica and Schmitt PMOS
-row repp pfet_01v8_lvt 0.5 2 103.47 $yp {XMRP2 XMRP1 XMP2 XMP1}
+row pfet_01v8_lvt 0.5 2 103.47 $yp {XMRP2 XMRP1 XMP2 XMP1}
 ring_tap 103.47 $yp u 2 VDDA
 jump XMRP2 XMRP1
 pin XMRP2 L d 1 REPLICA
