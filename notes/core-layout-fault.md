@@ -3,8 +3,9 @@
 The layout fault has to move the offset row of the extracted core past 8 mV while every
 sample still flips CMP inside the offset bench's ramp (+/-15 mV at the follower gates, about
 +/-12.3 mV at the hold nodes). A run that never flips gives no value, which is no catch.
-Each candidate below was patched into layout/core.tcl and run once with
-`signoff sim signoff/alarmsense.toml offset --corner tt` (30 samples, extracted core).
+Each candidate below was patched into layout/core.tcl of commit 3304f18 (hold capacitors
+in one row) and run once with `signoff sim signoff/alarmsense.toml offset --corner tt`
+(30 samples, extracted core).
 
 | Slip in the layout | Offset row at tt | Result |
 |---|---|---|
@@ -18,4 +19,6 @@ Each candidate below was patched into layout/core.tcl and run once with
 The stage-1 pair gains about 10, so any slip in stage 1 large enough to draw is also too
 large for the ramp. The last slip halves the stage-2 load XRMP and shifts the mean by about
 6.4 mV, and every sample still flips (decision_mv 3.8 to 9.3 mV). It is the planted fault
-tests/faults/core_load_link.patch.
+tests/faults/core_load_link.patch. On the two-row hold array (commit da3a2a2) the same run
+gave 2.36 to 10.32 mV, and the LVS of signoff/core.toml fails on it as well (XRMP drawn
+with L = 94.5 against 189).
