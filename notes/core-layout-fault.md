@@ -16,8 +16,9 @@ in one row) and run once with `signoff sim signoff/alarmsense.toml offset --corn
 | metal1 strap along one of the four segments of a stage-2 load | -1.29 to 6.57 mV | not caught |
 | metal1 link between the tops of segments 2 and 3 of a stage-2 load | 2.40 to 10.40 mV | caught |
 
-The stage-1 pair gains about 10, so any slip in stage 1 large enough to draw is also too
-large for the ramp. The last slip halves the stage-2 load XRMP and shifts the mean by about
+Each resistor-loaded stage gains about 7 (note Preamplifier gain), so a slip in stage 1
+that can be drawn with one strap is too large for the ramp, and one in stage 2 has to take
+out half a load. The last slip halves the stage-2 load XRMP and shifts the mean by about
 6.4 mV, and every sample still flips (decision_mv 3.8 to 9.3 mV). It is the planted fault
 tests/faults/core_load_link.patch. On the two-row hold array (commit da3a2a2) the same run
 gave 2.36 to 10.32 mV, and the LVS of signoff/core.toml fails on it as well (XRMP drawn
