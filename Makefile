@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
+.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet clean
 
 JOBS       ?= 4
 
@@ -41,6 +41,21 @@ build/as_logic.json: $(RTL)
 build/as_logic.spice: build/as_logic.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(KIT_SPICE) as_logic $@
 
+# ---- drawn core ----------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core-layout:
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@test -s build/layout/as_core.mag
+	@! grep -i -E 'error|unrecognized|unknown|touch near' build/layout/magic.log
+
+core: core-layout all
+	signoff extract signoff/core.toml as_core
+	signoff run signoff/core.toml -j 2
+	signoff sim $(CONFIG) offset threshold -j 1
+
 # ---- benches -----------------------------------------------------------------
 typ: all
 	signoff sim $(CONFIG) step --corner tt
@@ -48,8 +63,9 @@ typ: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all core-layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 check: test signoff
 
@@ -57,7 +73,7 @@ check: test signoff
 corners: all
 	$(PYTHON) tools/corners.py --config signoff/crossings.toml --jobs $(JOBS) --out doc/corners.md
 
-mismatch core model tester datasheet:
+mismatch model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 
