@@ -30,8 +30,8 @@ XMBP   DP     VBPS   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=16 L=1   nf=4 ad=4.64
 XMBN   DN     VBPS   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=16 L=1   nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58
 XM1P   DP     GP     SP     VSS  sky130_fd_pr__nfet_01v8 W=8  L=0.5 nf=4 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XM1N   DN     GN     SN     VSS  sky130_fd_pr__nfet_01v8 W=8  L=0.5 nf=4 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XM2P   SP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM2N   SN     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2P   SP     DP     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=1    nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2N   SN     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=1    nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMOFP  DP     DIS    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29  pd=2.58  ps=2.58
 XMOFN  DN     DIS    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29  pd=2.58  ps=2.58
 
@@ -45,8 +45,10 @@ XRD6   SD5    SN     VSS  sky130_fd_pr__res_high_po_1p41 l=2.37
 XMHYS  SD2    HYS    SD3    VSS  sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8   pd=40.58 ps=40.58
 
 * output mirrors, four times the feedback device
-XM3P   CN     DP     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=0.25 nf=4 ad=2.9   as=2.9   pd=20.58 ps=20.58
-XM3N   CP     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=0.25 nf=4 ad=2.9   as=2.9   pd=20.58 ps=20.58
+* XM2 and XM3 are at L=1 because their ratio sets the gain: at L=0.25 it gave
+* 0.25 dB sigma of gain over mismatch. Amp_I's bandwidth falls to 87 MHz.
+XM3P   CN     DP     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1   nf=4 ad=2.9   as=2.9   pd=20.58 ps=20.58
+XM3N   CP     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1   nf=4 ad=2.9   as=2.9   pd=20.58 ps=20.58
 .ends as_amp_pair
 
 * ============================================================================

@@ -18,8 +18,11 @@ XM2   OUTP  INN    TAIL  VSS   sky130_fd_pr__nfet_01v8_lvt  W={0.3*units}  L=0.5
 +     ad={0.087*units}  as={0.087*units}  pd={0.6*units+0.58}  ps={0.6*units+0.58}
 
 * tail, units x the VBN_GM unit
-XM3   TAIL  VBN_GM VSS   VSS   sky130_fd_pr__nfet_01v8      W={2*units}    L=1    nf=1
-+     ad={0.58*units}   as={0.58*units}   pd={4*units+0.58}    ps={4*units+0.58}
+* L=2 for matching: each cell's Gm follows its tail, and at L=1 the tails set
+* most of the filter's gain spread. W/L is below 2 because an L=2 device passes
+* more current than the L=1 reference at one Vgs.
+XM3   TAIL  VBN_GM VSS   VSS   sky130_fd_pr__nfet_01v8      W={2.9*units}  L=2    nf=1
++     ad={0.841*units}  as={0.841*units}  pd={5.8*units+0.58}  ps={5.8*units+0.58}
 
 * loads, 4 x the CMFB diode
 XM4   OUTP  CMB    VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W={units}      L=1    nf=1
