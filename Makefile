@@ -12,6 +12,10 @@ BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
 .PHONY: all typ check test signoff corners mismatch core model tester datasheet clean
 
+SEED       ?= 7
+SAMPLES    ?=
+JOBS       ?= 3
+
 all: $(BUILT)
 
 # ---- logic for the benches ---------------------------------------------------
@@ -51,7 +55,12 @@ signoff: all
 
 check: test signoff
 
-corners mismatch core model tester datasheet:
+# ---- mismatch samples of the whole channel, outside CI ---------------------------
+# SAMPLES replaces the count of every set, for a short run.
+mismatch: all
+	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+
+corners core model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

@@ -1,0 +1,88 @@
+# ============================================================================
+# test_mismatch.py  tests of the mismatch table's parsing
+# ============================================================================
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("mismatch", ROOT / "tools" / "mismatch.py")
+mismatch = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(mismatch)
+
+THRESHOLD_LOG = """threshold bench, rise trials
+rise_db = -9.1250
+fall_db = -7.3125
+hysteresis_db = 1.8125
+"""
+
+
+# ---- figures of one run ---------------------------------------------------------
+
+def test_figures_known_answer():
+    found = mismatch.figures(THRESHOLD_LOG, ["rise_db", "fall_db"])
+    assert found == {"rise_db": -9.125, "fall_db": -7.3125}
+
+
+def test_figures_take_the_last_value():
+    found = mismatch.figures("lo_ok = 0\nlo_ok = 1\nhi_ok = 1\n", ["lo_ok", "hi_ok"])
+    assert found == {"lo_ok": 1.0, "hi_ok": 1.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(mismatch.MismatchError, match="no figure fall_db"):
+        mismatch.figures("rise_db = -9.1\n", ["rise_db", "fall_db"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(mismatch.MismatchError, match="not a number"):
+        mismatch.figures("rise_db = -9.1x\nfall_db = -7.3\n", ["rise_db", "fall_db"])
+
+
+def test_nan_figure_fails():
+    with pytest.raises(mismatch.MismatchError, match="nan"):
+        mismatch.figures("rise_db = nan\nfall_db = -7.3\n", ["rise_db", "fall_db"])
+
+
+def test_empty_log_is_a_failed_sample():
+    results = mismatch.read_samples({"tt_sample_70001": "", "tt_sample_70002": THRESHOLD_LOG}, ["rise_db", "fall_db"])
+    assert results[0][1] is None and "no figure" in results[0][2]
+    assert results[1][1]["rise_db"] == -9.125
+
+
+# ---- statistics -------------------------------------------------------------------
+
+def test_spread_known_answer():
+    mean, sigma, three = mismatch.spread([-10.0, -9.0, -8.0])
+    assert mean == pytest.approx(-9.0)
+    assert sigma == pytest.approx(1.0)
+    assert three == pytest.approx(3.0)
+
+
+def test_spread_needs_two_values():
+    with pytest.raises(mismatch.MismatchError, match="at least 2"):
+        mismatch.spread([-9.0])
+
+
+def test_threshold_summary_judges_the_window():
+    results = [("a", {"rise_db": -9.2, "fall_db": -7.5}, ""), ("b", {"rise_db": -8.8, "fall_db": -7.1}, ""),
+               ("c", None, "no figure rise_db")]
+    summary = mismatch.threshold_summary(results)
+    assert summary["failed"] == 1
+    assert summary["rise_db"]["mean"] == pytest.approx(-9.0)
+    assert summary["rise_db"]["inside"]
+    assert not summary["fall_db"]["inside"]
+
+
+def test_step_summary_counts_each_decision():
+    results = [("a", {"lo_ok": 1, "hi_ok": 1}, ""), ("b", {"lo_ok": 0, "hi_ok": 1}, ""),
+               ("c", {"lo_ok": 1, "hi_ok": 0}, ""), ("d", None, "no figure lo_ok")]
+    summary = mismatch.step_summary(results)
+    assert summary == {"runs": 4, "failed": 1, "lo_ok": 2, "hi_ok": 2, "both": 1}
+
+
+def test_wrong_decision_is_listed():
+    item = mismatch.Set("step_5mv_tt", "step", "tt", 2, "0.005")
+    _, failures = mismatch.judge(item, [("s1", {"lo_ok": 0, "hi_ok": 1}, ""), ("s2", {"lo_ok": 1, "hi_ok": 1}, "")])
+    assert failures == [("step_5mv_tt", "s1", "wrong decision: lo_ok")]
