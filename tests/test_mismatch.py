@@ -86,3 +86,14 @@ def test_wrong_decision_is_listed():
     item = mismatch.Set("step_5mv_tt", "step", "tt", 2, "0.005")
     _, failures = mismatch.judge(item, [("s1", {"lo_ok": 0, "hi_ok": 1}, ""), ("s2", {"lo_ok": 1, "hi_ok": 1}, "")])
     assert failures == [("step_5mv_tt", "s1", "wrong decision: lo_ok")]
+
+
+def test_sample_logs_join_post_output(tmp_path):
+    run = tmp_path / "spec" / "step" / "tt_carrier_0.005_sample_70001"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("lo_ok = 0\n")
+    (run / "post.log").write_text("lo_ok = 1\nhi_ok = 1\n")
+    (tmp_path / "spec" / "step" / "tt_carrier_0.005").mkdir()
+    logs = mismatch.sample_logs(tmp_path, "step")
+    assert list(logs) == ["tt_carrier_0.005_sample_70001"]
+    assert mismatch.figures(logs["tt_carrier_0.005_sample_70001"], ["lo_ok", "hi_ok"]) == {"lo_ok": 1.0, "hi_ok": 1.0}

@@ -73,18 +73,16 @@ def figures(text, names):
     return found
 
 
+# A deck prints into run.log and its post script into post.log; a command bench prints
+# into command.log. Later files win where a name repeats.
+LOGS = ("run.log", "post.log", "command.log")
+
+
 def sample_logs(folder, bench):
-    """Each sample's log, by sample folder name; the nominal run is left out."""
+    """The logs of each sample, joined, by sample folder name; the nominal run is left out."""
     runs = sorted(path for path in (folder / "spec" / bench).glob("*_sample_*") if path.is_dir())
-    logs = {}
-    for run in runs:
-        for name in ("run.log", "command.log"):
-            if (run / name).is_file():
-                logs[run.name] = (run / name).read_text(errors="replace")
-                break
-        else:
-            logs[run.name] = ""
-    return logs
+    return {run.name: "\n".join((run / name).read_text(errors="replace") for name in LOGS if (run / name).is_file())
+            for run in runs}
 
 
 def read_samples(logs, names):

@@ -7,3 +7,7 @@ cycle; that charge passes through the follower into the other side and is copied
 the output mirrors. The common-mode loop was made faster (small mirror devices, no degeneration), the
 mirror gates were shortened to L=0.25 and the local bias gates decoupled, which brought the level to
 511 mV at tt and 527 mV at ss_cold. The remaining excess is open; a faster common-mode path at the outputs is the next step.
+
+The mirrors were later lengthened to L=1 (W=2.5 and 10) because their ratio set most of each
+amplifier's gain spread over mismatch. The limited level rose to 558 mV at tt, 563 mV at ss_cold and
+549 mV at ff_hot (amp_tran, schematic); vsat_margin stayed at 3.43 dB at ss_cold (satdet).
