@@ -6,7 +6,7 @@ amp_ac: Amp_S and Amp_I small-signal gain, bandwidth, HYS step and test path
 .include ../ip/as_amp.spice
 .include ../ip/as_pd.spice
 
-.param nu_s=520 nu_i=102
+.param nu_s=500 nu_i=102
 
 VDDA  vdda 0 {vdd}
 

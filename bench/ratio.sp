@@ -8,7 +8,7 @@ ratio: gain ratio of the carrier path at 5 MHz over Amp_I at 20 MHz
 .include ../ip/as_amp.spice
 .include ../ip/as_pd.spice
 
-.param nu_s=520 nu_i=102
+.param nu_s=500 nu_i=102
 
 VDDA  vdda  0    {vdd}
 XBIAS vbn_gm vbn vbp_sw vbin vpdb vdda 0 as_bias

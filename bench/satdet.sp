@@ -7,7 +7,7 @@ satdet: VSAT margin, flag cases and comparator hysteresis
 .include ../ip/as_pd.spice
 .include ../ip/as_satdet.spice
 
-.param nu_s=520 nu_i=102
+.param nu_s=500 nu_i=102
 
 VDDA  vdda 0 pwl(0 0 1u {vdd})
 

@@ -6,7 +6,7 @@ stab_amp: common-mode loop of Amp_S and Amp_I, Tian probe
 .include ../ip/as_amp.spice
 .include ../ip/as_pd.spice
 
-.param nu_s=520 nu_i=102
+.param nu_s=500 nu_i=102
 
 VDDA  vdda  0    {vdd}
 * one bias block for each amplifier, so the two probes do not couple through

@@ -2,7 +2,7 @@
 * as_channel.spice  alarmsense analog channel with its logic buffers
 * ============================================================================
 .subckt as_channel INP INN TEST_INP TEST_INN HYS TSEL CMP SAT_S SAT_I VDDA VDDD VSS
-+ params: nu_s=520 nu_i=102
++ params: nu_s=500 nu_i=102
 
 * ---- bias ------------------------------------------------------------------
 XBIAS   VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS                         as_bias
