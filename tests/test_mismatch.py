@@ -72,7 +72,14 @@ def test_threshold_summary_judges_the_window():
     assert summary["failed"] == 1
     assert summary["rise_db"]["mean"] == pytest.approx(-9.0)
     assert summary["rise_db"]["inside"]
-    assert not summary["fall_db"]["inside"]
+    assert "inside" not in summary["fall_db"]
+
+
+def test_threshold_summary_catches_a_wide_spread():
+    results = [("a", {"rise_db": -10.0, "fall_db": -8.0}, ""), ("b", {"rise_db": -8.0, "fall_db": -6.0}, "")]
+    summary = mismatch.threshold_summary(results)
+    assert summary["rise_db"]["three_sigma"] == pytest.approx(3 * 2 ** 0.5)
+    assert not summary["rise_db"]["inside"]
 
 
 def test_step_summary_counts_each_decision():

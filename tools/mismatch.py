@@ -4,11 +4,12 @@
 # ============================================================================
 """Run the whole channel over fixed-seed mismatch samples and write the table.
 
-Usage: mismatch.py [--seed N] [--samples N] [--jobs N] [--output FILE]
+Usage: mismatch.py [--seed N] [--samples N] [--jobs N] [--output FILE] [--no-run]
 
 Each set is one `signoff sim` call with --samples and --seed, which gives every sample
 its own run folder under build/mismatch/. --samples replaces the count of every set, for
-a short run. A sample whose figures are missing counts as a failure.
+a short run, and --no-run writes the table again from the folders of the last run. A sample
+whose figures are missing counts as a failure.
 """
 
 import argparse
@@ -113,8 +114,10 @@ def threshold_summary(results):
         values = [found[name] for found in good]
         mean, sigma, three = spread(values)
         summary[name] = {"mean": mean, "sigma": sigma, "three_sigma": three,
-                         "least": min(values), "greatest": max(values),
-                         "inside": THRESHOLD_LIMITS[0] <= mean - three and mean + three <= THRESHOLD_LIMITS[1]}
+                         "least": min(values), "greatest": max(values)}
+    rise = summary["rise_db"]
+    rise["inside"] = THRESHOLD_LIMITS[0] <= rise["mean"] - rise["three_sigma"] and \
+        rise["mean"] + rise["three_sigma"] <= THRESHOLD_LIMITS[1]
     return summary
 
 
@@ -128,13 +131,20 @@ def step_summary(results):
 
 # ---- the table -------------------------------------------------------------------
 
+def inside(figure):
+    if "inside" not in figure:
+        return "no limit"
+    return "yes" if figure["inside"] else "no"
+
+
 def table(sets, summaries, failures, command, commit):
     lines = ["# Mismatch samples of the channel", "",
              f"The figures below are from the schematic, made by `{command}` at commit {commit}.",
              "Each sample is one ngspice run of the whole channel with its own mismatch draw, and the",
              "nominal run of each set is not counted.", "",
              "## 1. Threshold", "",
-             "The threshold bench gave the figures below over its samples (dB of C-I).", "",
+             "The threshold bench gave the figures below over its samples (dB of C-I). The limit of",
+             "-11 to -7 dB holds the rising threshold; the falling one is the release after MODE_HI.", "",
              "| Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |",
              "|---|---|---|---|---|---|---|---|"]
     for item in sets:
@@ -148,7 +158,7 @@ def table(sets, summaries, failures, command, commit):
             figure = summary[name]
             lines.append(f"| {item.label()} | {name} | {summary['runs'] - summary['failed']} of {summary['runs']} | "
                          f"{figure['mean']:.2f} | {figure['sigma']:.2f} | {figure['mean'] - figure['three_sigma']:.2f} | "
-                         f"{figure['mean'] + figure['three_sigma']:.2f} | {'yes' if figure['inside'] else 'no'} |")
+                         f"{figure['mean'] + figure['three_sigma']:.2f} | {inside(figure)} |")
     lines += ["", "## 2. Decisions at low carrier levels", "",
               "Each step-bench sample steps C-I through -3, -15 and -3 dB. The table counts the samples",
               "whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15 dB).", "",
@@ -201,21 +211,45 @@ def judge(item, results):
     return summary, failures
 
 
+def stamp_of_run(args):
+    """(command, commit, samples) of the run: a new one, or for --no-run the last one's."""
+    stamp = FOLDER / "run.txt"
+    if args.no_run:
+        try:
+            command, commit, samples = stamp.read_text().splitlines()[:3]
+            return command, commit, int(samples)
+        except (OSError, ValueError):
+            raise MismatchError(f"{stamp} is missing or garbled; run once without --no-run") from None
+    # The commit is taken before the runs, so a later edit cannot be credited with them.
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], text=True,
+                            capture_output=True).stdout.strip() or "unknown"
+    command = f"make mismatch SEED={args.seed}" + (f" SAMPLES={args.samples}" if args.samples else "")
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    stamp.write_text(f"{command}\n{commit}\n{args.samples}\n")
+    return command, commit, args.samples
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="fixed-seed mismatch runs of the channel")
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--samples", type=int, default=0, help="count of every set (default: each set's own)")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", default="doc/mismatch.md")
+    parser.add_argument("--no-run", action="store_true", help="write the table from the last run's folders")
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples must be 2 or more")
+    try:
+        command, commit, samples = stamp_of_run(args)
+    except MismatchError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 2
 
-    sets = [Set(item.name, item.bench, item.corner, args.samples or item.samples, item.carrier) for item in SETS]
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    sets = [Set(item.name, item.bench, item.corner, samples or item.samples, item.carrier) for item in SETS]
     summaries, failures = {}, []
     for item in sets:
-        simulate(item, args.seed, args.jobs)
+        if not args.no_run:
+            simulate(item, args.seed, args.jobs)
         names = ["rise_db", "fall_db"] if item.bench == "threshold" else ["lo_ok", "hi_ok"]
         results = read_samples(sample_logs(FOLDER / item.name, item.bench), names)
         if len(results) != item.samples:
@@ -227,9 +261,7 @@ def main(argv):
             summaries[item.name] = str(error)
             failures.append((item.name, "all", str(error)))
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], text=True, capture_output=True).stdout.strip()
-    command = f"make mismatch SEED={args.seed}" + (f" SAMPLES={args.samples}" if args.samples else "")
-    text = table(sets, summaries, failures, command, commit or "unknown")
+    text = table(sets, summaries, failures, command, commit)
     Path(args.output).write_text(text)
     print(text)
     return 1 if failures else 0
