@@ -12,6 +12,9 @@ The table below gives the sigma of each part before and after the sizing.
 |---|---|---|---|---|
 | e4eecb9 (first cut) | 0.518 dB | 0.315 dB | 0.239 dB | 0.274 dB |
 | 9ee9831 | 0.305 dB | 0.267 dB | 0.077 dB | 0.069 dB |
+| 4aeaf4e (nu_s = 500) | 0.304 dB | 0.267 dB | 0.076 dB | 0.069 dB |
+
+At 4aeaf4e the ratio's 3 sigma is 0.91 dB, and another draw (--seed 8) gave 0.297 dB of sigma.
 
 ## Amplifiers
 
