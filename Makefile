@@ -13,6 +13,8 @@ BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 .PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet clean
 
 JOBS       ?= 4
+SEED       ?= 7
+SAMPLES    ?=
 
 all: $(BUILT)
 
@@ -73,7 +75,12 @@ check: test signoff
 corners: all
 	$(PYTHON) tools/corners.py --config signoff/crossings.toml --jobs $(JOBS) --out doc/corners.md
 
-mismatch model tester datasheet:
+# ---- mismatch samples of the whole channel, outside CI ---------------------------
+# SAMPLES replaces the count of every set, for a short run.
+mismatch: all
+	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+
+model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 
