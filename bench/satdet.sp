@@ -38,7 +38,7 @@ XI    iinp iinn cm cm iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDS  sop son holds vbn vdda 0 as_pd
 XPDI  iop ion holdi vbn vdda 0 as_pd
 VPSD  vpdb  vpsd 0
-XSD   holds holdi sats sati vbn vbp vbin vpsd vdda 0 as_satdet
+XSD   holds holdi sats sati idle vbn vbp vbin vpsd vdda 0 as_satdet
 
 * ----------------------------------------------------------------------------
 * Reference detectors: 5 MHz sines of 250, 354 and 500 mV a side
@@ -59,20 +59,24 @@ XPDA  rapg rang holda vbn vdda 0 as_pd
 XPDB  rbpg rbng holdb vbn vdda 0 as_pd
 XPDC  rcpg rcng holdc vbn vdda 0 as_pd
 
+* rest level of a detector, both gates at VPDB
+XPD0  vpdb vpdb hold0 vbn vdda 0 as_pd
+
 * ----------------------------------------------------------------------------
 * Hysteresis: a slow sine around VSAT on a second detector
 * ----------------------------------------------------------------------------
 * It has its own bias block so that its edges do not reach the main instance.
 VH    hh    0    sin(0.5 0.06 1e5 2e-6 0 -90)
 XBH   vbnh_gm vbnh vbph vbinh vpdh vdda 0 as_bias
-XSH   hh    0    sath satn vbnh vbph vbinh vpdh vdda 0 as_satdet
+XSH   hh    0    sath satn idleh vbnh vbph vbinh vpdh vdda 0 as_satdet
 
 * buffer input load on every flag
 CLS   sats  0    2.5f
 CLI   sati  0    2.5f
 CLH   sath  0    2.5f
+CLL   idle  0    2.5f
 
-.save v(vdda) v(holds) v(holdi) v(holda) v(holdb) v(holdc) v(sats) v(sati) v(sath) v(hh) v(xsd.vsat) i(vpsd)
+.save v(vdda) v(holds) v(holdi) v(holda) v(holdb) v(holdc) v(hold0) v(sats) v(sati) v(sath) v(idle) v(hh) v(xsd.vsat) v(xsd.vmin) i(vpsd)
 
 .control
 * case high: 40 mV carrier, C-I = -10 dB
@@ -87,10 +91,15 @@ meas tran ha avg v(holda) from=11u to=12u
 meas tran hb avg v(holdb) from=11u to=12u
 meas tran hc avg v(holdc) from=11u to=12u
 meas tran ivpdb avg i(vpsd) from=11u to=12u
+meas tran vmin_avg avg v(xsd.vmin) from=11u to=12u
+meas tran rest_avg avg v(hold0) from=11u to=12u
+meas tran idle_max max v(idle) from=9u to=12u
 let high_s = hs_min gt vsh
 let high_i = hi_min gt vsh
-let ok = (vsat_avg gt 0) & (ha gt 0) & (hb gt ha) & (hc gt hb)
-set high = ( "$&high_s" "$&high_i" "$&hs_hold" "$&hi_hold" "$&vsat_avg" "$&ha" "$&hb" "$&hc" "$&ivpdb" "$&ok" )
+let ok = (vsat_avg gt 0) & (ha gt 0) & (hb gt ha) & (hc gt hb) & (rest_avg gt 0)
+let busy = idle_max lt vsh
+let vmin_shift = vmin_avg - rest_avg
+set high = ( "$&high_s" "$&high_i" "$&hs_hold" "$&hi_hold" "$&vsat_avg" "$&ha" "$&hb" "$&hc" "$&ivpdb" "$&ok" "$&vmin_shift" "$&busy" )
 set vsat_op = "$&vsat_avg"
 destroy
 
@@ -159,9 +168,12 @@ if ( $high[10] gt 0 ) & ( $low[5] gt 0 ) & ( mi_hold gt 0 )
   let hold_s_low_mv   = 1e3*$low[2]
   let hold_i_low_mv   = 1e3*$low[3]
   let i_vpdb_ua       = 1e6*$high[9]
+  let vmin_above_rest_mv = 1e3*$high[11]
+  let idle_low_at_40mv   = $high[12]
   print vsat_mv vsat_amp_mv vsat_margin_db vsat_below_m15_mv sat_i_at_m15
   print sat_case_high sat_i_case_high sat_case_low sat_hys_mv
   print hold_s_high_mv hold_i_high_mv hold_s_low_mv hold_i_low_mv i_vpdb_ua
+  print vmin_above_rest_mv idle_low_at_40mv
 else
   echo "satdet: a measurement failed"
 end

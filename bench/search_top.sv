@@ -13,6 +13,7 @@ module search_top #(
     input  logic cmp,
     input  logic sat_s,
     input  logic sat_i,
+    input  logic idle,
     output logic mode_hi,
     output logic hys,
     output logic tsel,
@@ -26,7 +27,7 @@ module search_top #(
     logic [8:0] code;
 
     as_logic u_logic (
-        .clk, .rst_n, .cmp, .sat_s, .sat_i, .q_hi(1'b0), .tm(1'b0),
+        .clk, .rst_n, .cmp, .sat_s, .sat_i, .idle, .q_hi(1'b0), .tm(1'b0),
         .mode_hi, .hys, .tsel, .test_out
     );
 

@@ -1,7 +1,7 @@
 * ============================================================================
 * as_channel.spice  alarmsense analog channel with its logic buffers
 * ============================================================================
-.subckt as_channel INP INN TEST_INP TEST_INN HYS TSEL CMP SAT_S SAT_I VDDA VDDD VSS
+.subckt as_channel INP INN TEST_INP TEST_INN HYS TSEL CMP SAT_S SAT_I IDLE VDDA VDDD VSS
 + params: nu_s=520 nu_i=102
 
 * ---- bias ------------------------------------------------------------------
@@ -17,12 +17,13 @@ XAMPI   INP INN TEST_INP TEST_INN AIP AIN TSEL_A HYS_A VBN_SW VBIN VPDB VDDA VSS
 
 * ---- detectors, comparison and saturation ------------------------------------
 XCORE   ASP ASN AIP AIN HOLD_S HOLD_I CMP_A VBN_SW VBP_SW VDDA VSS        as_core
-XSAT    HOLD_S HOLD_I SAT_S_A SAT_I_A VBN_SW VBP_SW VBIN VPDB VDDA VSS    as_satdet
+XSAT    HOLD_S HOLD_I SAT_S_A SAT_I_A IDLE_A VBN_SW VBP_SW VBIN VPDB VDDA VSS as_satdet
 
 * ---- buffers to and from the logic -------------------------------------------
 XBCMP   CMP_A   VSS VSS VDDD VDDD CMP    sky130_fd_sc_hd__buf_2
 XBSATS  SAT_S_A VSS VSS VDDD VDDD SAT_S  sky130_fd_sc_hd__buf_2
 XBSATI  SAT_I_A VSS VSS VDDD VDDD SAT_I  sky130_fd_sc_hd__buf_2
+XBIDLE  IDLE_A  VSS VSS VDDD VDDD IDLE   sky130_fd_sc_hd__buf_2
 XBHYS   HYS     VSS VSS VDDA VDDA HYS_A  sky130_fd_sc_hd__buf_2
 XBTSEL  TSEL    VSS VSS VDDA VDDA TSEL_A sky130_fd_sc_hd__buf_2
 
@@ -51,4 +52,5 @@ CW19 VBN_SW   VSS 40f
 CW20 VBP_SW   VSS 40f
 CW21 VBIN     VSS 40f
 CW22 VPDB     VSS 40f
+CW23 IDLE_A   VSS 20f
 .ends as_channel

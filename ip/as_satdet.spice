@@ -3,8 +3,9 @@
 * ============================================================================
 * VSAT is the hold level of a replica follower whose gate sits a fixed
 * fraction of the steered Amp_I swing above VPDB, so the follower body effect
-* is the same as in the detectors at that level.
-.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I VBN_SW VBP_SW VBIN VPDB VDDA VSS
+* is the same as in the detectors at that level. VMIN is made the same way a
+* few millivolts above the rest level of HOLD_S.
+.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_SW VBP_SW VBIN VPDB VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Threshold VSAT
@@ -17,7 +18,8 @@ XCFN   VBNF   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 
 * 0.78 of the steered swing: 5 uA through 0.78 x 16 x 5.96 kOhm above VPDB
 XMSA   XG     VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XRS    XG     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=153
+XRS    XG     XM     VSS  sky130_fd_pr__res_high_po_0p69 l=151
+XRM    XM     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=2
 
 * The shift current is taken back out of VPDB by a copy of itself, so VPDB
 * carries only the mismatch of the two copies.
@@ -30,6 +32,14 @@ XCXG   XG     VSS                sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRPD   XG     VPDB   VSAT   VBNF   VDDA   VSS    as_pd
 
 * ----------------------------------------------------------------------------
+* Floor VMIN
+* ----------------------------------------------------------------------------
+* Both followers sit at the tap, so VMIN is the rest level of HOLD_S plus the
+* tap voltage at every corner.
+XCXM   XM     VSS                sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRPM   XM     XM     VMIN   VBNF   VDDA   VSS    as_pd
+
+* ----------------------------------------------------------------------------
 * Comparator S
 * ----------------------------------------------------------------------------
 XCMPS  HOLD_S VSAT SAT_S VBN_SW VBP_SW VDDA VSS as_satcmp
@@ -38,6 +48,13 @@ XCMPS  HOLD_S VSAT SAT_S VBN_SW VBP_SW VDDA VSS as_satcmp
 * Comparator I
 * ----------------------------------------------------------------------------
 XCMPI  HOLD_I VSAT SAT_I VBN_SW VBP_SW VDDA VSS as_satcmp
+
+* ----------------------------------------------------------------------------
+* Idle comparator
+* ----------------------------------------------------------------------------
+* IDLE is high while HOLD_S lies below VMIN, that is while no usable carrier
+* reaches Amp_S.
+XCMPL  VMIN   HOLD_S IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
 .ends as_satdet
 
 * ----------------------------------------------------------------------------
@@ -74,3 +91,39 @@ XMI2N  N2     N1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.
 XMI3P  OUT    N2     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2   L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMI3N  OUT    N2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 .ends as_satcmp
+
+* ----------------------------------------------------------------------------
+* Idle comparator
+* ----------------------------------------------------------------------------
+* as_satcmp with a larger pair for offset and about a tenth of its hysteresis,
+* since the floor lies only millivolts above the rest level. OUT is high while
+* IN is above REF.
+.subckt as_idlecmp IN REF OUT VBN_SW VBP_SW VDDA VSS
+
+* tail, 10 uA
+XMT    CT     VBP_SW VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=1   nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair
+XMA    DA     IN     CT     VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMB    O1     REF    CT     VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* mirror load, long for matching
+XMLA   DA     DA     VSS    VSS  sky130_fd_pr__nfet_01v8 W=4  L=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMLB   O1     DA     VSS    VSS  sky130_fd_pr__nfet_01v8 W=4  L=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* hysteresis, about 0.15 uA
+XMH    DA     VBN_SW HS     VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=8  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHS   HS     OUT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage, 5 uA
+XMCS   O2     O1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=4  L=4   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMCL   O2     VBP_SW VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* output inverters
+XMI1P  N1     O2     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMI1N  N1     O2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI2P  N2     N1     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMI2N  N2     N1     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI3P  OUT    N2     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2   L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMI3N  OUT    N2     VSS    VSS  sky130_fd_pr__nfet_01v8 W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+.ends as_idlecmp

@@ -12,6 +12,7 @@ module as_logic #(
     input  logic       cmp,
     input  logic       sat_s,
     input  logic       sat_i,
+    input  logic       idle,
     input  logic       q_hi,
     input  logic       tm,
     output logic       mode_hi,
@@ -21,20 +22,20 @@ module as_logic #(
 );
 
     // ---- synchronisers -----------------------------------------------------
-    logic [4:0] meta, sync;
+    logic [5:0] meta, sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             meta <= '0;
             sync <= '0;
         end else begin
-            meta <= {tm, q_hi, sat_i, sat_s, cmp};
+            meta <= {idle, tm, q_hi, sat_i, sat_s, cmp};
             sync <= meta;
         end
     end
 
-    logic cmp_s, sat_s_s, sat_i_s, q_hi_s, tm_s;
-    assign {tm_s, q_hi_s, sat_i_s, sat_s_s, cmp_s} = sync;
+    logic cmp_s, sat_s_s, sat_i_s, q_hi_s, tm_s, idle_s;
+    assign {idle_s, tm_s, q_hi_s, sat_i_s, sat_s_s, cmp_s} = sync;
 
     // ---- hold-off after reset ----------------------------------------------
     // The analog needs time to settle, so the decision is held low and MODE_HI high.
@@ -51,13 +52,19 @@ module as_logic #(
     assign ready = (holdoff == HOLDOFF[$bits(holdoff)-1:0]);
 
     // ---- comparator debounce -----------------------------------------------
+    // With no carrier the comparator sees offset alone, and each HYS edge it causes
+    // would flip it again. DEC is therefore held high while the idle flag is set.
     localparam int CW = $clog2(DEBOUNCE);
     logic          dec;
     logic [CW-1:0] dec_count;
+    logic          idle_flag;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dec       <= 1'b0;
+            dec_count <= '0;
+        end else if (idle_flag) begin
+            dec       <= 1'b1;
             dec_count <= '0;
         end else if (!ready || cmp_s == dec) begin
             dec_count <= '0;
@@ -69,30 +76,32 @@ module as_logic #(
         end
     end
 
-    // ---- saturation flags --------------------------------------------------
+    // ---- saturation and idle flags -----------------------------------------
     // A flag sets on the first high sample and clears after DEBOUNCE low ones, so a
-    // detector level near VSAT cannot toggle MODE_HI at the clock rate.
-    logic [1:0]    sat_raw, sat_flag;
-    logic [CW-1:0] sat_count [2];
+    // detector level near VSAT or VMIN cannot toggle MODE_HI at the clock rate.
+    logic [2:0]    flag_raw, flag;
+    logic [CW-1:0] flag_count [3];
 
-    assign sat_raw = {sat_i_s, sat_s_s};
+    assign flag_raw  = {idle_s, sat_i_s, sat_s_s};
+    assign idle_flag = flag[2];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sat_flag     <= '0;
-            sat_count[0] <= '0;
-            sat_count[1] <= '0;
+            flag          <= '0;
+            flag_count[0] <= '0;
+            flag_count[1] <= '0;
+            flag_count[2] <= '0;
         end else begin
-            for (int path = 0; path < 2; path++) begin
-                if (sat_raw[path]) begin
-                    sat_flag[path]  <= 1'b1;
-                    sat_count[path] <= '0;
-                end else if (sat_flag[path]) begin
-                    if (sat_count[path] == CW'(DEBOUNCE - 1)) begin
-                        sat_flag[path]  <= 1'b0;
-                        sat_count[path] <= '0;
+            for (int path = 0; path < 3; path++) begin
+                if (flag_raw[path]) begin
+                    flag[path]       <= 1'b1;
+                    flag_count[path] <= '0;
+                end else if (flag[path]) begin
+                    if (flag_count[path] == CW'(DEBOUNCE - 1)) begin
+                        flag[path]       <= 1'b0;
+                        flag_count[path] <= '0;
                     end else begin
-                        sat_count[path] <= sat_count[path] + 1'b1;
+                        flag_count[path] <= flag_count[path] + 1'b1;
                     end
                 end
             end
@@ -107,8 +116,8 @@ module as_logic #(
             tsel     <= 1'b0;
             test_out <= '0;
         end else begin
-            mode_hi  <= !ready | dec | (|sat_flag) | q_hi_s;
-            hys      <= dec;
+            mode_hi  <= !ready | dec | (|flag) | q_hi_s;
+            hys      <= dec | idle_flag;
             tsel     <= tm_s;
             test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
         end

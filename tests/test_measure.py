@@ -256,6 +256,59 @@ def test_saturation_without_a_carrier_step_fails():
         saturation_case("saturation_flat.txt")
 
 
+# ---- idle --------------------------------------------------------------------------------
+
+IDLE_COLUMNS = ["stretch", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
+
+
+def idle_case(name):
+    from measure import idle
+    return idle.judge(read_table(CASES / name, IDLE_COLUMNS))
+
+
+def test_idle_good():
+    figures = idle_case("idle_good.txt")
+    assert figures["idle_ok"] == 1
+    assert [figures[f"edges_{number}"] for number in range(1, 5)] == [0, 0, 0, 0]
+    assert [figures[f"high_{number}"] for number in range(1, 5)] == [1, 1, 1, 1]
+
+
+def test_idle_edge_is_counted_after_the_first_10_us():
+    figures = idle_case("idle_edge.txt")
+    assert figures["idle_ok"] == 0
+    assert [figures[f"edges_{number}"] for number in range(1, 5)] == [0, 2, 0, 0]
+    assert figures["high_1"] == 1 and figures["high_2"] == 0
+
+
+def test_idle_mode_lo_in_one_stretch_is_caught():
+    figures = idle_case("idle_low.txt")
+    assert figures["idle_ok"] == 0
+    assert [figures[f"high_{number}"] for number in range(1, 5)] == [1, 1, 0, 1]
+    assert figures["edges_3"] == 0
+
+
+def test_idle_oscillation_is_counted():
+    figures = idle_case("idle_chatter.txt")
+    assert figures["idle_ok"] == 0 and figures["edges_2"] == 0
+    assert 20 <= figures["edges_1"] <= 22
+
+
+def test_idle_short_stretch_fails():
+    with pytest.raises(MeasureError, match="stretch 4 lasts"):
+        idle_case("idle_short.txt")
+
+
+def test_idle_garbled_table_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        idle_case("idle_garbled.txt")
+
+
+def test_idle_main_fails_on_a_missing_table(tmp_path, capsys):
+    from measure import idle
+    assert idle.main([str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
 def test_deck_body_reads_nested_includes_from_their_own_folder(tmp_path):
     from measure.ngspice import body
     (tmp_path / "bench").mkdir()

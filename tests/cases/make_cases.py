@@ -87,6 +87,19 @@ def saturation_table(name, sat_s, sat_i, mode, carrier_step=True):
     write(name, ["time", "v(carrier)", "v(mode_hi)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
 
 
+def idle_table(name, mode, stretch_us=(40, 30, 30, 30)):
+    rows, time, start = [], 0.0, 0.0
+    bounds = []
+    for number, length in enumerate(stretch_us, start=1):
+        bounds.append((number, start, start + length * 1e-6))
+        start += length * 1e-6
+    while time <= start + 1e-12:
+        number = next((each for each, low, high in bounds if low <= time < high), bounds[-1][0])
+        rows.append((time, float(number), VDD * mode(time), VDD * float(number == 4), 0.0, 0.0, VDD))
+        time += 50e-9
+    write(name, ["time", "v(stretch)", "v(mode_hi)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
+
+
 def main():
     # MODE_HI: reset until 15 us, high 4 us after the step to -15 dB, low 7 us after the step back
     step_table("step_good.txt", lambda t: 1.0 if t < 15e-6 or 34e-6 <= t < 62e-6 else 0.0)
@@ -120,6 +133,18 @@ def main():
     saturation_table("saturation_early.txt", lambda t: float(t >= 31e-6), lambda t: float(t >= 10e-6),
                      lambda t: float(t < 15e-6 or t >= 31.5e-6))
     saturation_table("saturation_flat.txt", lambda t: 0.0, lambda t: 0.0, lambda t: 0.0, carrier_step=False)
+
+    # MODE_HI high throughout
+    idle_table("idle_good.txt", lambda t: 1.0)
+    # one low pulse in stretch 2 (two edges), and one in stretch 1 before its first 10 us
+    idle_table("idle_edge.txt", lambda t: 0.0 if 5e-6 <= t < 6e-6 or 60e-6 <= t < 60.5e-6 else 1.0)
+    # MODE_HI falls early in stretch 3 and stays low with no edge in the judged part
+    idle_table("idle_low.txt", lambda t: 0.0 if 75e-6 <= t < 100e-6 else 1.0)
+    # the same as a run that oscillates in stretch 1: an edge every 1.2 us
+    idle_table("idle_chatter.txt", lambda t: float(t < 15e-6 or t >= 40e-6 or int(t / 1.2e-6) % 2 == 0))
+    # stretch 4 cut to 20 us
+    idle_table("idle_short.txt", lambda t: 1.0, stretch_us=(40, 30, 30, 20))
+    (HERE / "idle_garbled.txt").write_text((HERE / "idle_good.txt").read_text().replace("e-05", "e+0S", 2))
 
     # AC sweep: flat filter at -0.5 dB, falling 40 dB/decade above 6 MHz; Amp_S adds 28 dB
     rows = []

@@ -1,0 +1,73 @@
+# ============================================================================
+# idle.py  MODE_HI with no usable carrier
+# ============================================================================
+"""The idle bench: no signal, a carrier far below the sensitivity, a lone interferer and a
+carrier far above saturation, one after the other.
+
+The deck writes idle.txt with columns time, stretch (1 to 4), mode_hi, sat_s, sat_i, cmp
+and vdda. Each stretch is judged after its first SETTLE seconds: MODE_HI must stay high with
+no edge.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure.waves import MeasureError, crossings, read_table
+
+SETTLE = 10e-6
+SHORTEST = 25e-6
+STRETCHES = 4
+COLUMNS = ["stretch", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
+
+
+def stretches(scale, stretch):
+    """[(start, end)] of stretches 1 to STRETCHES, from the stretch column."""
+    number = [round(value) for value in stretch]
+    found, start = [], 0
+    for index in range(1, len(scale) + 1):
+        if index == len(scale) or number[index] != number[index - 1]:
+            found.append((number[start], scale[start], scale[index - 1]))
+            start = index
+    numbers = [each for each, _, _ in found]
+    if numbers != list(range(1, STRETCHES + 1)):
+        raise MeasureError(f"stretches {numbers}, where 1 to {STRETCHES} were expected in order")
+    for each, start, end in found:
+        if end - start < SHORTEST:
+            raise MeasureError(f"stretch {each} lasts {1e6 * (end - start):.1f} us, under {1e6 * SHORTEST:.0f} us")
+    return [(start, end) for _, start, end in found]
+
+
+def judge(table):
+    scale, mode = table["scale"], table["mode_hi"]
+    level = 0.5 * max(table["vdda"])
+    if level < 0.4:
+        raise MeasureError("the supply never rose")
+    edges = crossings(scale, mode, level)
+    figures, good = {}, True
+    for number, (start, end) in enumerate(stretches(scale, table["stretch"]), start=1):
+        first = start + SETTLE
+        count = sum(1 for time, _ in edges if first <= time <= end)
+        high = all(value > level for time, value in zip(scale, mode) if first <= time <= end)
+        figures[f"edges_{number}"] = count
+        figures[f"high_{number}"] = int(high)
+        good &= count == 0 and high
+    figures["idle_ok"] = int(good)
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = judge(read_table(folder / "idle.txt", COLUMNS))
+    except MeasureError as error:
+        print(f"idle: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
