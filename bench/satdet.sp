@@ -38,7 +38,7 @@ XI    iinp iinn cm cm iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDS  sop son holds vbn vdda 0 as_pd
 XPDI  iop ion holdi vbn vdda 0 as_pd
 VPSD  vpdb  vpsd 0
-XSD   holds holdi sats sati idle vbn vbp vbin vpsd vdda 0 as_satdet
+XSD   holds holdi sats sati idle vbn_gm vbn vbp vbin vpsd vdda 0 as_satdet
 
 * ----------------------------------------------------------------------------
 * Reference detectors: 5 MHz sines of 250, 354 and 500 mV a side
@@ -68,7 +68,7 @@ XPD0  vpdb vpdb hold0 vbn vdda 0 as_pd
 * It has its own bias block so that its edges do not reach the main instance.
 VH    hh    0    sin(0.5 0.06 1e5 2e-6 0 -90)
 XBH   vbnh_gm vbnh vbph vbinh vpdh vdda 0 as_bias
-XSH   hh    0    sath satn idleh vbnh vbph vbinh vpdh vdda 0 as_satdet
+XSH   hh    0    sath satn idleh vbnh_gm vbnh vbph vbinh vpdh vdda 0 as_satdet
 
 * buffer input load on every flag
 CLS   sats  0    2.5f

@@ -17,7 +17,7 @@ XAMPI   INP INN TEST_INP TEST_INN AIP AIN TSEL_A HYS_A VBN_SW VBIN VPDB VDDA VSS
 
 * ---- detectors, comparison and saturation ------------------------------------
 XCORE   ASP ASN AIP AIN HOLD_S HOLD_I CMP_A VBN_SW VBP_SW VDDA VSS        as_core
-XSAT    HOLD_S HOLD_I SAT_S_A SAT_I_A IDLE_A VBN_SW VBP_SW VBIN VPDB VDDA VSS as_satdet
+XSAT    HOLD_S HOLD_I SAT_S_A SAT_I_A IDLE_A VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS as_satdet
 
 * ---- buffers to and from the logic -------------------------------------------
 XBCMP   CMP_A   VSS VSS VDDD VDDD CMP    sky130_fd_sc_hd__buf_2

@@ -1,11 +1,11 @@
 * ============================================================================
 * as_satdet.spice  saturation threshold and two hold comparators
 * ============================================================================
-* VSAT is the hold level of a replica follower whose gate sits a fixed
-* fraction of the steered Amp_I swing above VPDB, so the follower body effect
-* is the same as in the detectors at that level. VMIN is made the same way a
-* few millivolts above the rest level of HOLD_S.
-.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_SW VBP_SW VBIN VPDB VDDA VSS
+* VSAT is the hold level of a replica follower whose gate sits a fraction of
+* Amp_I's limited swing above VPDB, so the follower body effect is the same as in
+* the detectors at that level. VMIN is made the same way a few millivolts above
+* the rest level of HOLD_S.
+.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Threshold VSAT
@@ -15,15 +15,32 @@ XRFP   VBP_SW VBPF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
 XCFP   VBPF   VDDA               sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 XRFN   VBN_SW VBNF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
 XCFN   VBNF   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XRFG   VBN_GM VBNG   VSS  sky130_fd_pr__res_high_po_0p35 l=107
+XCFG   VBNG   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 
-* 0.78 of the steered swing: 5 uA through 0.78 x 16 x 5.96 kOhm above VPDB
+* shift current: the switch unit less a quarter of the constant-gm unit
+* Amp_I limits where its mirror gates leave their loops and one output is pulled
+* down, so its limited swing is no steered current times R. Over the corners it
+* falls 4 % from ss_cold to ff_hot, while the switch current times R rises 11 %
+* and the constant-gm current times R doubles. The difference of the two
+* follows the limit at the three corners.
 XMSA   XG     VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XRS    XG     XM     VSS  sky130_fd_pr__res_high_po_0p69 l=151
-XRM    XM     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=2
+XMGA1  XG     VBNG   GA1    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGA2  GA1    VBNG   GA2    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGA3  GA2    VBNG   GA3    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGA4  GA3    VBNG   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* 0.72 of the limited swing, tapped 7 mV above VPDB for VMIN
+XRS    XG     XM     VSS  sky130_fd_pr__res_high_po_0p69 l=186
+XRM    XM     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=2.8
 
 * The shift current is taken back out of VPDB by a copy of itself, so VPDB
 * carries only the mismatch of the two copies.
 XMSB   GRT    VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMGB1  GRT    VBNG   GB1    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGB2  GB1    VBNG   GB2    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGB3  GB2    VBNG   GB3    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMGB4  GB3    VBNG   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMRD   GRT    GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMRM   VPDB   GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XCXG   XG     VSS                sky130_fd_pr__cap_mim_m3_1 W=16 L=16
@@ -53,8 +70,12 @@ XCMPI  HOLD_I VSAT SAT_I VBN_SW VBP_SW VDDA VSS as_satcmp
 * Idle comparator
 * ----------------------------------------------------------------------------
 * IDLE is high while HOLD_S lies below VMIN, that is while no usable carrier
-* reaches Amp_S.
-XCMPL  VMIN   HOLD_S IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
+* reaches Amp_S. HOLD_S is filtered first (0.4 us), because near the floor its
+* ripple dips below VMIN on every cycle and would hold the flag.
+XRLF   HOLD_S HSF    VSS  sky130_fd_pr__res_high_po_0p35 l=206
+XCLF1  HSF    VSS                sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCLF2  HSF    VSS                sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCMPL  VMIN   HSF    IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
 .ends as_satdet
 
 * ----------------------------------------------------------------------------

@@ -7,7 +7,8 @@ of a replica biased like Amp_I, while Amp_I's real limited level rides on its ou
 common-mode ripple (notes/amp-limit-common-mode.md), so the two track differently over
 corners and at ff_hot the held level of the limited Amp_I is under VSAT.
 
-Not fixed yet. MODE_HI is still forced by SAT_S in this case. The saturation_flags row is
-pending at ff_hot. The next attempt is to take VSAT's fraction from a replica that limits
-the way Amp_I does, rather than lowering the fraction, since the VSAT margin over the
-20 mV carrier's level must stay above 3 dB at every corner.
+Not fixed by this attempt. MODE_HI was still forced by SAT_S in this case. Lowering VSAT's
+fraction was ruled out, since the VSAT margin over the 20 mV carrier's level must stay above
+3 dB at every corner and was 3.43 dB at ss_cold. Attempt 2 (notes/satdet-flag-i-limit-replica.md)
+copied Amp_I's steering path and failed. Attempt 3 (notes/satdet-flag-i-limit-tracking.md)
+changed the shift current.
