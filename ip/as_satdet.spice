@@ -70,12 +70,8 @@ XCMPI  HOLD_I VSAT SAT_I VBN_SW VBP_SW VDDA VSS as_satcmp
 * Idle comparator
 * ----------------------------------------------------------------------------
 * IDLE is high while HOLD_S lies below VMIN, that is while no usable carrier
-* reaches Amp_S. HOLD_S is filtered first (0.4 us), because near the floor its
-* ripple dips below VMIN on every cycle and would hold the flag.
-XRLF   HOLD_S HSF    VSS  sky130_fd_pr__res_high_po_0p35 l=206
-XCLF1  HSF    VSS                sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCLF2  HSF    VSS                sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCMPL  VMIN   HSF    IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
+* reaches Amp_S.
+XCMPL  VMIN   HOLD_S IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
 .ends as_satdet
 
 * ----------------------------------------------------------------------------

@@ -29,4 +29,6 @@ The crossings (fast and hot at low supply, slow and cold with low passives) are 
 
 The saturation bench then set SAT_S, SAT_I and MODE_HI at 40 mV and -10 dB, and kept both
 flags low at 20 mV and -9 dB, at tt, ss_cold and ff_hot (`signoff sim signoff/alarmsense.toml
-saturation --corner CORNER`, schematic, with the idle comparator's input filter in place).
+saturation --corner CORNER`, schematic). Those runs had a 0.4 us RC filter in front of the
+idle comparator, which was taken out again because it did not lower the carrier floor
+(3.63 mV at tt with it, 3.40 mV without); the flags do not depend on it.
