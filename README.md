@@ -9,7 +9,8 @@ The carrier path is a third-order elliptic gm-C low-pass followed by Amp_S. The 
 is Amp_I alone. Both amplifiers are one degenerated circuit that differs only in its count of
 res_high_po load units, so their gain ratio is a resistor ratio. Each drives a full-wave
 source-follower peak detector, and a preamplifier with a CMOS Schmitt trigger compares the two
-held levels. A saturation detector forces MODE_HI when either amplifier limits. The logic
+held levels. A saturation detector forces MODE_HI when either amplifier limits, and an idle
+comparator forces it while no usable carrier reaches Amp_S. The logic
 debounces the decision on a 10 MHz clock, applies hysteresis through Amp_I's gain, and selects
 the tester inputs.
 
@@ -19,8 +20,8 @@ the tester inputs.
              └──────────────────── Amp_I (as_amp, HYS) ────────────||─┤        ├─ as_preamp ─ as_schmitt ─ CMP
                                                                     └─ PD_I ─┘
  as_bias     start-up, constant-gm current (ladder), Vgs/R current (amplifiers, bleeds, comparators), VBIN, VPDB
- as_satdet   replica follower sets VSAT; two comparators give SAT_S and SAT_I
- as_logic    synchronisers, debounce, SAT flags, MODE_HI, HYS, TSEL, TEST_OUT
+ as_satdet   replica followers set VSAT and VMIN; comparators give SAT_S, SAT_I and IDLE
+ as_logic    synchronisers, debounce, SAT and idle flags, MODE_HI, HYS, TSEL, TEST_OUT
 ```
 
 ## 1. Pins
@@ -73,10 +74,33 @@ spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at t
 | test_path | at least -0.5, at most 0.5 | 0.01159 | 0.0109 | 0.01272 | dB | schematic | met on the schematic |
 | hys_step | at least 1.2, at most 1.5 | 1.435 | 1.441 | 1.415 | dB | schematic | met on the schematic |
 
-One row is missed: at ff_hot a 40 mV carrier at C-I = -10 dB sets SAT_S, and MODE_HI with
-it, but not SAT_I (notes/satdet-flag-i-at-ff-hot.md). It stands in signoff/pending. That run
-ended in SIGNOFF FAIL for this row alone, before it was listed; every item that failed in it
-is now on the pending list.
+In that run one row was missed: at ff_hot a 40 mV carrier at C-I = -10 dB set SAT_S, and
+MODE_HI with it, but not SAT_I (notes/satdet-flag-i-at-ff-hot.md). That run ended in SIGNOFF
+FAIL for this row alone.
+
+The idle flag and the new VSAT shift came later, and no whole `signoff run` has been made
+since. The rows below were run again, one bench and corner at a time, with `signoff sim
+signoff/alarmsense.toml BENCH --corner CORNER` on the commit that took the idle comparator's
+input filter out (schematic). The saturation rows come from the commit before it, which
+differed only in that filter. The threshold, rejection, offset, stability, startup and
+amp_ac rows were not run again; as_amp, as_core and as_bias are unchanged.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
+|---|---|---|---|---|---|---|
+| idle | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| settling | at most 20 | 2.551 | 2.951 | 2.151 | us | met on the schematic |
+| function | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| power | at most 2.5 | 1.622 |  |  | mW | met on the schematic |
+| sensitivity | at most 2.5 | 3.326 | 2.985 | 3.705 | mV | missed on the schematic (stretch) |
+| saturation_flags | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| saturation_quiet | at least 1 | 1 | 1 | 1 |  | met on the schematic |
+| vsat_margin | at least 3 | 3.896 | 3.597 | 3.761 | dB | met on the schematic |
+| sat_hysteresis | at least 10 | 23.10 | 18.81 | 27.30 | mV | met on the schematic |
+
+The sensitivity is now the carrier floor of the idle flag (notes/logic-idle-oscillation.md).
+Below it MODE_HI stays high, which is the safe mode.
 
 The rows that no bench measures yet are listed in signoff/pending: the Verilog-A model and its
 agreement, the logic's Icarus benches and its OpenROAD flow, and the drawn core.
@@ -91,9 +115,10 @@ schematic, in the block's own bench named in the table, at tt unless a corner is
 | as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 520) to keep G_S L near 25 | lpf_ac |
 | as_lpf3 | 35.4 dB from 15.3 MHz, against 36 dB | the 20 MHz rejection of the carrier path is still 43.7 dB (rejection row) | lpf_ac |
 | as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is 0.09 dB from linear at 75 mV and limits hard | amp_tran |
-| as_amp | Amp_I limits near 521 mV a side, not 375 to 420 mV | VSAT sits at 0.78 of a replica's steered swing, between the 20 mV carrier's level and Amp_I's level at C-I = -15 dB | amp_tran, satdet |
+| as_amp | Amp_I limits when its mirror gates leave their loops, at a nearly fixed 0.93 V differential, not at its steered current | VSAT's shift is the switch unit less a quarter of the constant-gm unit times R, 0.72 of the limited swing at each corner (notes/satdet-flag-i-limit-tracking.md) | satdet |
 | as_amp | Amp_S's bandwidth is 21 MHz, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; a single pole at 21 MHz takes 0.2 dB at 5 MHz | amp_ac |
 | as_bias | VPDB is 0.88 V rather than 0.80 V | the hold level at rest is near 0.27 V | startup |
+| as_satdet | an idle comparator, not in the plan, holds MODE_HI high while HOLD_S lies under VMIN, about 5.5 mV above its rest level | no MODE_HI oscillation with no usable input; the carrier floor of 3 to 3.7 mV sets the sensitivity | idle, sensitivity |
 
 The threshold is centred by the count of load units of Amp_S (notes/centring.md).
 
@@ -139,13 +164,14 @@ source.
 | threshold | whole channel; one run of rising trials from MODE_LO and one of falling trials from MODE_HI, each bisected to 0.25 dB by a controller in the run | rise_db, fall_db, hysteresis_db |
 | sensitivity | whole channel; the carrier bisected to 0.25 dB, each level judged at -15 dB and again at -3 dB | carrier_mv |
 | saturation | whole channel; 20 mV at -9 dB, then 40 mV at -10 dB | quiet_ok, flags_ok |
+| idle | whole channel; no signal, a 0.1 mV carrier, a lone 30 mV interferer and a 100 mV carrier, 30 us each | edges_1 to edges_4, high_1 to high_4, idle_ok |
 | power | the macro with its logic as synthesised kit cells, 20 mV carrier at -3 dB | total_mw |
 | rejection | whole channel, .ac of the filter and Amp_S | rejection_db, loss_5m_db |
 | offset | as_core with as_bias; the I side ramped up and down at 0.2 mV/us | decision_mv, window_mv |
 | stability | each CMFB and bias loop opened with Tian's probe (bench/stab_lpf.sp, stab_amp.sp, stab_core.sp) | pm_min_deg |
 | startup | as_bias after supply ramps of 1 us and 1 ms | time_us |
 | amp_ac | both amplifiers, .ac | test_path_error_db, amp_i_hys_step_db, r_hys_ohm, r_tsel_ohm |
-| satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv |
+| satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv, vmin_above_rest_mv |
 
 The planted fault tests/faults/lpf_bridge_crossed.patch cross-wires the filter's bridging
 capacitors, and the rejection row must then fail.
