@@ -2,7 +2,7 @@
 .include channel_fixture.sp
 
 * ============================================================================
-* stimulus: four stretches of 30 us
+* stimulus: four stretches, each judged after its first 10 us
 * ============================================================================
 * stretch 1, 0 to 40 us: source at 0.9 V, no tone
 * stretch 2, 40 to 70 us: 0.1 mV carrier at 5 MHz

@@ -164,7 +164,7 @@ source.
 | threshold | whole channel; one run of rising trials from MODE_LO and one of falling trials from MODE_HI, each bisected to 0.25 dB by a controller in the run | rise_db, fall_db, hysteresis_db |
 | sensitivity | whole channel; the carrier bisected to 0.25 dB, each level judged at -15 dB and again at -3 dB | carrier_mv |
 | saturation | whole channel; 20 mV at -9 dB, then 40 mV at -10 dB | quiet_ok, flags_ok |
-| idle | whole channel; no signal, a 0.1 mV carrier, a lone 30 mV interferer and a 100 mV carrier, 30 us each | edges_1 to edges_4, high_1 to high_4, idle_ok |
+| idle | whole channel; no signal, a 0.1 mV carrier, a lone 30 mV interferer and a 100 mV carrier, 30 to 40 us each | edges_1 to edges_4, high_1 to high_4, idle_ok |
 | power | the macro with its logic as synthesised kit cells, 20 mV carrier at -3 dB | total_mw |
 | rejection | whole channel, .ac of the filter and Amp_S | rejection_db, loss_5m_db |
 | offset | as_core with as_bias; the I side ramped up and down at 0.2 mV/us | decision_mv, window_mv |
