@@ -77,3 +77,19 @@ beta multiplier's devices (XMG1, XMG2A to D, XPG1 and XPG2) brought the filter t
 ratio to 0.214 dB in one trial. Scaling XMG1 and XMG2 alone to W=4, L=2 changed the ladder current
 to 276 uA and the ripple at ss_cold to 10.6 dB, so the bias block was left as it was. Its
 reference devices need a sizing of their own, with the ladder tails at the same length.
+
+## Threshold over mismatch
+
+Six samples of the threshold bench at tt (`signoff sim signoff/alarmsense.toml threshold
+--corner tt --samples 6 --seed 7 -j 1`, schematic) are compared below with the six samples of the
+first cut.
+
+| Commit | nu_s | Rising threshold, least to greatest | Mean | Sigma | Mean +/- 3 sigma |
+|---|---|---|---|---|---|
+| first cut | 520 | -10.59 to -8.16 dB | | 0.95 dB | outside -11 to -7 dB |
+| 35e0ac1 | 500 | -9.47 to -8.53 dB | -9.06 dB | 0.36 dB | -10.16 to -7.97 dB |
+
+The sigma of 0.36 dB agrees with 1.33 times the ratio's 0.30 dB, so the detectors and the
+comparator add little. With the corners (-8.53 dB at ss_cold, -9.47 dB at ff_hot) the 3-sigma
+ends reach about -7.4 and -10.6 dB, which leaves about 0.4 dB to each limit rather than the aim
+of 1 dB. The filter's tails and the bias block's reference are the next devices to size.
