@@ -86,7 +86,7 @@ first cut.
 
 | Commit | nu_s | Rising threshold, least to greatest | Mean | Sigma | Mean +/- 3 sigma |
 |---|---|---|---|---|---|
-| first cut | 520 | -10.59 to -8.16 dB | | 0.95 dB | outside -11 to -7 dB |
+| first cut | 520 | -10.59 to -8.16 dB | not recorded | 0.95 dB | +/-2.9 dB, outside -11 to -7 dB |
 | 35e0ac1 | 500 | -9.47 to -8.53 dB | -9.06 dB | 0.36 dB | -10.16 to -7.97 dB |
 
 The sigma of 0.36 dB agrees with 1.33 times the ratio's 0.30 dB, so the detectors and the
