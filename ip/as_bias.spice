@@ -10,14 +10,20 @@
 .subckt as_bias_core VBN_GM VBN_SW VBP_SW VBIN VPDB GM_CUT SW_DRIVE SW_CUT VDDA VSS
 
 * beta multiplier, gm = k/R_B
-XMG1  VBN_GM   VBN_GM   VSS    VSS  sky130_fd_pr__nfet_01v8     W=2  L=1  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMG2A GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=2  L=1  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMG2B GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=2  L=1  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMG2C GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=2  L=1  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMG2D GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=2  L=1  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRB   GM_SRC   VSS      VSS         sky130_fd_pr__res_high_po_0p35 l=18.5
-XPG1  VBN_GM   GM_LOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=1  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPG2  GM_LOAD  GM_LOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=1  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Four units in each device and four R_B units in parallel: the current density, and so
+* VBN_GM, stay those of one unit, while four times the area holds the ladder's gm over
+* mismatch.
+XMG1  VBN_GM   VBN_GM   VSS    VSS  sky130_fd_pr__nfet_01v8     W=8  L=1  nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMG2A GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=8  L=1  nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMG2B GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=8  L=1  nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMG2C GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=8  L=1  nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMG2D GM_LOAD  GM_CUT   GM_SRC VSS  sky130_fd_pr__nfet_01v8     W=8  L=1  nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XRBA  GM_SRC   VSS      VSS         sky130_fd_pr__res_high_po_0p35 l=18.5
+XRBB  GM_SRC   VSS      VSS         sky130_fd_pr__res_high_po_0p35 l=18.5
+XRBC  GM_SRC   VSS      VSS         sky130_fd_pr__res_high_po_0p35 l=18.5
+XRBD  GM_SRC   VSS      VSS         sky130_fd_pr__res_high_po_0p35 l=18.5
+XPG1  VBN_GM   GM_LOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XPG2  GM_LOAD  GM_LOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
 
 * Vgs/R loop, I x R = Vgs of the unit device
 * The sensing device is the unit itself, so its gate is VBN_SW. The mirror
