@@ -82,11 +82,15 @@ The idle flag and the new VSAT shift came later, and no whole `signoff run` has 
 since. The rows below were run again, one bench and corner at a time, with `signoff sim
 signoff/alarmsense.toml BENCH --corner CORNER` on the commit that took the idle comparator's
 input filter out (schematic). The saturation rows come from the commit before it, which
-differed only in that filter. The threshold, rejection, offset, stability, startup and
-amp_ac rows were not run again; as_amp, as_core and as_bias are unchanged.
+differed only in that filter. Rejection was run again at tt alone, and the offset,
+stability, startup and amp_ac rows were not run again; as_amp, as_core and as_bias are
+unchanged.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|
+| threshold | at least -11, at most -7 | -9.281 | -8.906 | -9.281 | dB | met on the schematic |
+| rejection | at least 30 | 43.67 |  |  | dB | met on the schematic |
+| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | met on the schematic (stretch) |
 | idle | at least 1 | 1 | 1 | 1 |  | met on the schematic |
 | decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | met on the schematic |
 | decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | met on the schematic |
