@@ -121,3 +121,114 @@ The table below lists the findings.
      - test_path row (bench/amp_ac.sp, Amp_I's TEST pair within 0.5 dB of its signal
        pair); the tester bench is not built yet (pending, with the release before each
        sweep level in its description).
+
+2. Second round
+===============
+
+The first cut was run at the held levels, at no signal, in test mode and at crossings, and the
+plan for the corners, the drawn core, the model and the logic was read again by a reviewer who had
+only the specification, the plan, the kit notes and the project. The table below lists the
+findings that the corner, mismatch and layout work answers, with the run or row that covers each.
+T1, L1, P2, P8 and P9 belong to the model, the logic and the datasheet, which are listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - Six mismatch samples of the threshold at tt spread from -10.59 to -8.16 dB (sigma
+       0.95 dB). Over 30 samples the gain ratio had a sigma of 0.565 dB: filter 0.426,
+       Amp_S 0.323 and Amp_I 0.349 dB.
+     - serious
+     - The amplifiers' output mirrors went from L=0.25 to L=1, the ladder tails to L=2, and
+       the bias block's beta multiplier to four units a device with four R_B units. The
+       ratio's sigma is 0.193 dB (filter 0.178, Amp_S 0.096, Amp_I 0.072 dB), and nu_s = 500
+       re-centres the threshold (notes/gain-ratio-matching.md, notes/centring.md).
+     - ratio_mismatch row (bench/ratio.sp, sigma of 30 samples at most 0.333 dB, that is
+       3 sigma within 1 dB); the threshold's mean and 3 sigma over 10 samples in
+       doc/mismatch.md (make mismatch SEED=7).
+   * - F1
+     - With no signal MODE_HI toggled 67 times between 20 and 100 us at tt, because each HYS
+       edge kicked the detectors and CMP, decided by offset alone, flipped back.
+     - serious
+     - A third comparator in as_satdet raises IDLE while HOLD_S lies under VMIN, the level
+       of a replica detector about 5.5 mV above the rest level. While IDLE is set the logic
+       holds DEC, HYS and MODE_HI high, so the loop has nothing to run on
+       (notes/logic-idle-oscillation.md). The carrier floor is now what the sensitivity
+       stretch row finds, 3.0 to 3.7 mV, and that stretch row is missed.
+     - idle row at every corner (bench/idle.sp: no signal, a 0.1 mV carrier, a lone 30 mV
+       interferer and a 100 mV carrier, no MODE_HI edge after the first 10 us of each and
+       MODE_HI high in each). On the first cut the same bench gives 22 and 17 edges.
+   * - F2
+     - At ff_hot a 40 mV carrier at C-I = -10 dB set SAT_S but never SAT_I.
+     - serious
+     - Attempt 2 copied Amp_I's steering path into VSAT and failed, because Amp_I limits at
+       a nearly fixed swing. Attempt 3 takes the VSAT shift from the switch unit less a
+       quarter of the constant-gm unit, which follows Amp_I's limited level at the three
+       corners (notes/satdet-flag-i-limit-replica.md, notes/satdet-flag-i-limit-tracking.md).
+     - saturation_flags and vsat_margin rows at every corner; satdet and saturation at the
+       crossings in doc/corners.md.
+   * - F3
+     - At 5 mV the held levels are only 8 to 12 mV apart, and no 5 mV run had mismatch.
+     - serious
+     - The step bench at 5 mV over 20 samples at tt and at ff_hot.
+     - doc/mismatch.md (make mismatch SEED=7).
+   * - F4
+     - The sensitivity figure had no offset in it.
+     - minor
+     - The step bench at 2.5 mV over 10 samples at tt. The carrier floor of F1 lies above
+       2.5 mV, so those samples give MODE_HI at -3 dB by design.
+     - doc/mismatch.md; the sensitivity stretch row.
+   * - P1
+     - A missing hold-capacitor unit moves no row, and a follower wired to the other
+       detector crashes the benches, so neither is a layout fault that a run can catch.
+     - serious
+     - The layout fault is a metal1 link across two segments of the stage-2 load of the
+       preamplifier. Its [[fault]] rebuilds the layout, and the offset row on the extracted
+       core fails at 10.3 mV while every sample still flips CMP (notes/core-layout-fault.md).
+     - tests/faults/core_load_link.patch, a [[fault]] of signoff/alarmsense.toml; the
+       core's LVS fails on it as well.
+   * - P3
+     - Holding the last decision with no usable carrier keeps MODE_LO under a lone 20 MHz
+       tone.
+     - serious
+     - MODE_HI with no usable input (F1). The tester's use of TEST_OUT belongs to the tester
+       sequence.
+     - idle row (the lone 20 MHz stretch); tester bench pending.
+   * - P4
+     - The corner work was estimated at 3.6 to 3.9 h of runs.
+     - serious
+     - The mismatch counts are 10 threshold samples, 20 step samples at 5 mV at tt and at
+       ff_hot, and 10 at 2.5 mV. The CI time is recorded.
+     - the README's CI time; doc/mismatch.md.
+   * - P5
+     - The hold capacitors (44.7 um) and XCCS (32 um) exceed the 30 um limit of Magic's MIM
+       generator, which clamps them silently.
+     - serious
+     - Every MIM of as_core above 30 um is four equal unit instances in the schematic, and
+       the long preamplifier loads are equal series segments, drawn one for one.
+     - the LVS of signoff/core.toml.
+   * - P6
+     - The crossings omitted fast and hot at low supply.
+     - minor
+     - Crossings: ss at -40 C and 1.62 V with res and cap low; ff at 85 C and 1.62 V with
+       res and cap high; tt with res and cap each way; tt at -40 C with res and cap low.
+     - signoff/crossings.toml and doc/corners.md (make corners).
+   * - P7
+     - A layout fault aimed at the threshold row reruns six long runs.
+     - minor
+     - The layout fault is aimed at the offset row.
+     - the layout [[fault]].
+   * - P10
+     - The core's stability loops are simulated from the schematic, and could be called
+       extracted.
+     - minor
+     - Each figure is labelled by the netlist that made it. bench/stab_core.sp includes the
+       schematic of as_preamp, so pm_core stays a schematic figure.
+     - the README's results table.

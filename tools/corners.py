@@ -4,7 +4,7 @@
 # ============================================================================
 """Run every sign-off bench at the corners of a configuration and write a Markdown table.
 
-Usage: corners.py [--jobs N] [--out FILE] [--config CONFIG] [BENCH ...]
+Usage: corners.py [--jobs N] [--out FILE] [--config CONFIG] [--leave-out BENCH=REASON ...] [BENCH ...]
 
 Each bench is run once by `signoff sim CONFIG BENCH --corner ALL --samples 0`, so rows over
 mismatch give their nominal figure. The table lists every figure a bench printed at every
@@ -117,6 +117,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="doc/corners.md")
     parser.add_argument("--folder", default="build/corners")
+    parser.add_argument("--leave-out", action="append", default=[], metavar="BENCH=REASON")
     parser.add_argument("benches", nargs="*")
     options = parser.parse_args(argv)
     try:
@@ -124,7 +125,11 @@ def main(argv):
     except RunError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
-    unknown = [bench for bench in options.benches if bench not in benches]
+    left = dict(item.split("=", 1) for item in options.leave_out if "=" in item)
+    if len(left) != len(options.leave_out):
+        print("corners: --leave-out takes BENCH=REASON", file=sys.stderr)
+        return 2
+    unknown = [bench for bench in [*options.benches, *left] if bench not in benches]
     if unknown:
         print(f"corners: no bench {' '.join(unknown)} in {options.config}", file=sys.stderr)
         return 2
@@ -143,8 +148,10 @@ def main(argv):
         passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
         text.append(f"| {name} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
     text += ["", "## 2. Figures", ""]
+    if left:
+        text += ["The benches below were not run here.", ""] + [f"- {bench}: {reason}" for bench, reason in left.items()] + [""]
     failed, rows = [], []
-    for bench in options.benches or benches:
+    for bench in [bench for bench in options.benches or benches if bench not in left]:
         print(f"corners: {bench}", flush=True)
         try:
             figures, found = run(options.config, bench, corners, options.jobs, folder)

@@ -93,3 +93,23 @@ The sigma of 0.36 dB agrees with 1.33 times the ratio's 0.30 dB, so the detector
 comparator add little. With the corners (-8.53 dB at ss_cold, -9.47 dB at ff_hot) the 3-sigma
 ends reach about -7.4 and -10.6 dB, which leaves about 0.4 dB to each limit rather than the aim
 of 1 dB. The filter's tails and the bias block's reference are the next devices to size.
+
+## Bias reference
+
+The seed-7 draw above flattered the ratio. The row in CI takes signoff's own draw, where the same
+design (c3c98de) gave 0.371 dB of sigma and missed the row's 0.333 dB. The first cut gave 0.565 dB
+on that draw. The beta multiplier of as_bias now has four units in each device (XMG1 and XMG2A to
+D at W=8 nf=4, XPG1 and XPG2 at W=128 nf=4) and four R_B units in parallel, so its current density
+and VBN_GM are those of one unit and every mirror that copies VBN_GM is unchanged. The figures
+below are from `signoff sim signoff/alarmsense.toml ratio --corner tt --samples 30 -j N`
+(signoff's own draw, schematic).
+
+| Commit | Ratio | Filter at 5 MHz | Amp_S at 5 MHz | Amp_I at 20 MHz |
+|---|---|---|---|---|
+| e4eecb9 (first cut) | 0.565 dB | 0.426 dB | 0.323 dB | 0.349 dB |
+| c3c98de (mirrors and tails) | 0.371 dB | 0.371 dB | 0.077 dB | 0.080 dB |
+| e344898 (bias reference) | 0.193 dB | 0.178 dB | 0.096 dB | 0.072 dB |
+
+The startup bench gave i_gm_ua of 5.018, 3.086 and 7.393 uA at tt, ss_cold and ff_hot (5.018,
+3.177 and 7.268 before), and the threshold bench -9.09, -8.72 and -9.28 dB (schematic, rising),
+so nu_s stays at 500. Stability (53.5 deg worst) and rejection (40.1 dB worst) did not move.
