@@ -11,7 +11,8 @@ table.md, whose rows are found by the about text of the configurations (default:
 locked limits and signoff/alarmsense.toml).
 
 Each row gets its worst figure at each corner; a row judged over mismatch samples gets the
-two ends of its statistic in the tt column.
+two ends of its statistic in the tt column. The From column adds "extracted core" where the
+bench's runs read Magic's extraction of a drawn block.
 """
 
 import csv
@@ -20,6 +21,10 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# The stability bench probes the core's loop in the schematic of as_preamp, so its figure is
+# schematic even though the extracted core is in its runs' cells.
+SCHEMATIC_PROBES = {"stability"}
 
 
 def main(argv):
@@ -39,6 +44,7 @@ def main(argv):
     rows = [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|")))) for line in table[2:] if line.startswith("|")]
     names = list(dict.fromkeys(value["row"] for value in values))
     text = {row["name"]: row.get("about", "") for row in rows_of}
+    bench_of = {row["name"]: row.get("figure", "").split(".")[0] for row in rows_of}
     about = {name: next((row for row in rows if row["Row"] == text.get(name)), {}) for name in names}
 
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From | Status |")
@@ -55,9 +61,17 @@ def main(argv):
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
         row = about.get(name, {})
+        bench = bench_of.get(name, "")
+        core = bench not in SCHEMATIC_PROBES and extracted(spec / bench)
+        source = mine[0]["netlist"] + (", extracted core" if core else "")
         print(f"| {name} | {row.get('Limit', '')} | " + " | ".join(cells) +
-              f" | {mine[0]['unit']} | {mine[0]['netlist']} | {row.get('Status', '')} |")
+              f" | {mine[0]['unit']} | {source} | {row.get('Status', '')} |")
     return 0
+
+
+def extracted(bench):
+    """True where a run of the bench read a netlist that Magic extracted."""
+    return any("extracted by Magic" in cells.read_text(errors="replace") for cells in bench.glob("*/cells.spice"))
 
 
 if __name__ == "__main__":

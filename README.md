@@ -44,70 +44,63 @@ voltage.
 
 ## 2. Results
 
-Every figure below is from the schematic, simulated in ngspice with junction areas and
-estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout.
-The figures come from one run of `.ci/run` on a clean clone of the commit that slowed the HYS
-edge (`signoff run signoff/alarmsense.toml`, 2026-12-21, 33 minutes on 8 cores). The table
-lists each row of the specification and of the project, its limit, and the worst figure at
-each corner; tools/results_table.py wrote it from that run's spec/table.md and
-spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6505532
+(`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-22). That
+run ended in SIGNOFF OPEN for the channel, with every built row met and the six rows of the model
+and the logic open in signoff/pending, and in SIGNOFF PASS for the core. It took 1583 s on 8
+cores and 146 CPU minutes, while other runs shared the machine. The table gives each row's worst
+figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
+spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, and
+ratio_mismatch the sigma of 30 samples at tt.
+
+as_core is drawn, and every bench that contains it simulated Magic's extraction of the layout
+(capacitance only), while the other blocks are schematics with junction areas and estimated wire
+loads. The From column says so. signoff's own status text calls such a row "met on the
+schematic", because the rest of the channel is schematic. The stability bench probes the core's
+common-mode loop in the schematic of as_preamp, so its figure is schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| threshold | at least -11, at most -7 | -9.281 | -8.906 | -9.281 | dB | schematic | met on the schematic |
-| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
-| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
-| offset | at least -8, at most 8 | -4.66 to 4.319 |  |  | mV | schematic | met on the schematic |
-| rejection | at least 30 | 43.67 | 40.15 | 42.33 | dB | schematic | met on the schematic |
-| settling | at most 20 | 2.551 | 2.951 | 2.151 | us | schematic | met on the schematic |
-| power | at most 2.5 | 1.603 |  |  | mW | schematic | met on the schematic |
-| function_typ | at least 1 | 1 |  |  |  | schematic | met on the schematic |
-| function | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
-| stability | at least 45 | 53.44 | 56.11 | 52.77 | deg | schematic | met on the schematic |
-| startup | at most 10 | 0 | 0.1723 | 0 | us | schematic | met on the schematic |
-| sensitivity | at most 2.5 | 0.5914 | 0.5425 | 0.6732 | mV | schematic | met on the schematic (stretch) |
-| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic | met on the schematic (stretch) |
-| saturation_flags | at least 1 | 1 | 1 | 0 |  | schematic | missed on the schematic |
-| saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic | met on the schematic |
-| vsat_margin | at least 3 | 4.156 | 3.429 | 4.502 | dB | schematic | met on the schematic |
-| sat_hysteresis | at least 10 | 23.14 | 19.9 | 27.41 | mV | schematic | met on the schematic |
-| test_path | at least -0.5, at most 0.5 | 0.01159 | 0.0109 | 0.01272 | dB | schematic | met on the schematic |
-| hys_step | at least 1.2, at most 1.5 | 1.435 | 1.441 | 1.415 | dB | schematic | met on the schematic |
+| threshold | at least -11, at most -7 | -9.094 | -8.719 | -9.281 | dB | schematic, extracted core | met on the schematic |
+| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
+| rejection | at least 30 | 43.67 | 40.14 | 43.97 | dB | schematic, extracted core | met on the schematic |
+| settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.672 |  |  | mW | schematic, extracted core | met on the schematic |
+| function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
+| function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| stability | at least 45 | 53.49 | 54.7 | 54.11 | deg | schematic | met on the schematic |
+| startup | at most 10 | 0 | 0.1976 | 0 | us | schematic | met on the schematic |
+| sensitivity | at most 2.5 | 3.626 | 2.985 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
+| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
+| saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| vsat_margin | at least 3 | 3.896 | 3.634 | 3.718 | dB | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.09 | 19.15 | 27.29 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.0114 | 0.01065 | 0.01255 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.415 | 1.348 | dB | schematic | met on the schematic |
+| ratio_mismatch | at most 0.333 | 0.1935 |  |  | dB | schematic | met on the schematic |
 
-In that run one row was missed: at ff_hot a 40 mV carrier at C-I = -10 dB set SAT_S, and
-MODE_HI with it, but not SAT_I (notes/satdet-flag-i-at-ff-hot.md). That run ended in SIGNOFF
-FAIL for this row alone.
+The sensitivity stretch row is missed. Its figure is now the carrier floor of the idle flag,
+below which MODE_HI is held high as the safe mode (notes/logic-idle-oscillation.md). It stands in
+signoff/pending.
 
-The idle flag and the new VSAT shift came later, and no whole `signoff run` has been made
-since. The rows below were run again, one bench and corner at a time, with `signoff sim
-signoff/alarmsense.toml BENCH --corner CORNER` on the commit that took the idle comparator's
-input filter out (schematic). The saturation rows come from the commit before it, which
-differed only in that filter. Rejection was run again at tt alone, and the offset,
-stability, startup and amp_ac rows were not run again; as_amp, as_core and as_bias are
-unchanged.
+The drawn core passes signoff/core.toml at the three corners: zero DRC errors in KLayout and
+Magic, an LVS match of 104 devices and 11 ports, and the Schmitt window referred to the detector
+outputs of 0.53 to 0.58 mV on the extracted core (at most 1 mV). Its area is 35743 um2, and
+doc/core_layout.png shows it: the hold-capacitor array with dummy columns, the follower quad and
+the two bleed stacks, and the preamplifier's pairs in ABBA groups with dummies.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
-|---|---|---|---|---|---|---|
-| threshold | at least -11, at most -7 | -9.281 | -8.906 | -9.281 | dB | met on the schematic |
-| rejection | at least 30 | 43.67 |  |  | dB | met on the schematic |
-| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | met on the schematic (stretch) |
-| idle | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| settling | at most 20 | 2.551 | 2.951 | 2.151 | us | met on the schematic |
-| function | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| power | at most 2.5 | 1.622 |  |  | mW | met on the schematic |
-| sensitivity | at most 2.5 | 3.326 | 2.985 | 3.705 | mV | missed on the schematic (stretch) |
-| saturation_flags | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| saturation_quiet | at least 1 | 1 | 1 | 1 |  | met on the schematic |
-| vsat_margin | at least 3 | 3.896 | 3.597 | 3.761 | dB | met on the schematic |
-| sat_hysteresis | at least 10 | 23.10 | 18.81 | 27.30 | mV | met on the schematic |
+Both planted faults fail their rows in that run. tests/faults/lpf_bridge_crossed.patch
+cross-wires the filter's bridging capacitors and fails the rejection row. The layout fault
+tests/faults/core_load_link.patch links two segments of a preamplifier load in the layout
+script, and the offset row on the extracted core fails.
 
-The sensitivity is now the carrier floor of the idle flag (notes/logic-idle-oscillation.md).
-Below it MODE_HI stays high, which is the safe mode.
-
-The rows that no bench measures yet are listed in signoff/pending: the Verilog-A model and its
-agreement, the logic's Icarus benches and its OpenROAD flow, and the drawn core.
+The corners and crossings are in doc/corners.md (make corners), and the mismatch samples of the
+threshold and of the 5 mV and 2.5 mV decisions in doc/mismatch.md (make mismatch SEED=7). Each
+table names the commit and command that made it.
 
 ## 3. Design notes
 
@@ -116,27 +109,34 @@ schematic, in the block's own bench named in the table, at tt unless a corner is
 
 | Block | Departure | Effect | Bench |
 |---|---|---|---|
-| as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 520) to keep G_S L near 25 | lpf_ac |
+| as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 500) to keep G_S L near 25 | lpf_ac |
 | as_lpf3 | 35.4 dB from 15.3 MHz, against 36 dB | the 20 MHz rejection of the carrier path is still 43.7 dB (rejection row) | lpf_ac |
 | as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is 0.09 dB from linear at 75 mV and limits hard | amp_tran |
 | as_amp | Amp_I limits when its mirror gates leave their loops, at a nearly fixed 0.93 V differential, not at its steered current | VSAT's shift is the switch unit less a quarter of the constant-gm unit times R, 0.72 of the limited swing at each corner (notes/satdet-flag-i-limit-tracking.md) | satdet |
 | as_amp | Amp_S's bandwidth is 21 MHz, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; a single pole at 21 MHz takes 0.2 dB at 5 MHz | amp_ac |
+| as_amp | the output mirrors are L=1 for matching, so Amp_I's bandwidth is 87 MHz, not 100 MHz | 0.24 dB less gain at 20 MHz, fixed over the corners and taken up by the centring | amp_ac |
+| as_bias | the beta multiplier has four units in each device and four R_B units, at one unit's current density | the ladder's gm spread over mismatch halves; the gain ratio's sigma is 0.19 dB | ratio |
 | as_bias | VPDB is 0.88 V rather than 0.80 V | the hold level at rest is near 0.27 V | startup |
 | as_satdet | an idle comparator, not in the plan, holds MODE_HI high while HOLD_S lies under VMIN, about 5.5 mV above its rest level | no MODE_HI oscillation with no usable input; the carrier floor of 3 to 3.7 mV sets the sensitivity | idle, sensitivity |
 
-The threshold is centred by the count of load units of Amp_S (notes/centring.md).
+The threshold is centred by the count of load units of Amp_S (notes/centring.md), and the
+sizing for matching is in notes/gain-ratio-matching.md.
 
 ## 4. Use
 
-Two commands do all the set-up on a fresh clone.
+The commands below do all the set-up on a fresh clone.
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the logic for the benches and runs the whole channel at the typical corner, with a 5 MHz carrier and a 20 MHz interferer stepping C-I through -3, -15 and -3 dB |
-| `make check` | runs the measurement tests, then `signoff run signoff/alarmsense.toml` over every corner |
+| `make check` | runs the measurement tests, draws the core, then `signoff run signoff/alarmsense.toml` over every corner and `signoff run signoff/core.toml` |
+| `make core` | draws as_core (layout/core.tcl in Magic), extracts it, runs signoff/core.toml and the offset and threshold benches on the extracted core |
+| `make corners` | every sign-off bench but sensitivity and power at the three corners and five crossings (signoff/crossings.toml), into doc/corners.md |
+| `make mismatch SEED=7` | fixed-seed mismatch samples of the whole channel, into doc/mismatch.md |
 
-`make corners`, `make mismatch`, `make core`, `make model`, `make tester` and `make datasheet`
-are not built yet. They stop with an error that says so, and each is listed in signoff/pending.
+`make model`, `make tester` and `make datasheet` are not built yet. They stop with an error that
+says so, and each is listed in signoff/pending. `make corners` and `make mismatch` run outside
+CI, and each took about an hour on a shared 8-core machine.
 
 The tools below must be on PATH. They come with the chip machine image, and `.ci/run` checks
 for each of them and stops if one is missing.
@@ -147,14 +147,17 @@ for each of them and stops if one is missing.
 | ngspice 45 with d_cosim and Icarus's libvvp | every bench |
 | Icarus Verilog 13 | the logic in the benches |
 | Yosys with read_slang | the logic as kit cells for the power bench |
-| SKY130 (sky130A) under $PDK_ROOT | device models and standard cells |
+| Magic, Netgen and KLayout | the core's layout, its DRC, LVS and extraction |
+| SKY130 (sky130A) under $PDK_ROOT | device models, standard cells and Magic's device generators |
 | Python 3 with pytest | measurements and their tests |
 
 `signoff run` ends in SIGNOFF OPEN while rows stand in signoff/pending; nothing here is signed
 off until it ends in SIGNOFF PASS.
 
-CI runs `.ci/run`, which installs pytest, checks for the tools above and runs `make check` with
-an empty HOME. On a clean clone it took 33 minutes on 8 cores.
+CI runs `.ci/run`, which installs pytest, checks for the tools above, runs `make check` with an
+empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone it took
+1583 s and 146 CPU minutes on 8 cores, while other runs shared the machine. On a 2-core machine
+the same CPU time comes to about 75 minutes.
 
 ## 5. Benches
 
@@ -176,9 +179,13 @@ source.
 | startup | as_bias after supply ramps of 1 us and 1 ms | time_us |
 | amp_ac | both amplifiers, .ac | test_path_error_db, amp_i_hys_step_db, r_hys_ohm, r_tsel_ohm |
 | satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv, vmin_above_rest_mv |
+| ratio | .ac of the filter and Amp_S at 5 MHz over Amp_I at 20 MHz, each loaded by its detector | ratio_db, lpf_gain_db, amp_s_gain_db, amp_i_gain_db |
 
-The planted fault tests/faults/lpf_bridge_crossed.patch cross-wires the filter's bridging
-capacitors, and the rejection row must then fail.
+signoff/core.toml runs the offset bench on the extracted core alone, for the window row.
+
+The planted faults are tests/faults/lpf_bridge_crossed.patch, which must fail the rejection row,
+and tests/faults/core_load_link.patch, a slip in the layout script whose fault entry draws the
+layout again and which must fail the offset row.
 
 ## 6. Layout of the repository
 
@@ -190,8 +197,9 @@ The repository holds the folders below.
 | rtl/ | as_logic.sv, the mode logic |
 | bench/ | ngspice decks, the shared fixture of the channel benches, and the search controllers of the threshold and sensitivity benches |
 | measure/ | Python that reads the decks' output and prints figures |
-| tests/ | tests of measure/, their cases, and planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review |
+| layout/ | core.tcl, which draws as_core with Magic's sky130 device generators, and plot.py, which made doc/core_layout.png |
+| tests/ | tests of measure/ and tools/, their cases, and planted faults |
+| signoff/ | the configurations of the channel, the core and the crossings, the locked limits and the pending list |
+| doc/ | the design review, the corner and mismatch tables, and the layout plot |
 | notes/ | one note per design failure, with its cause and fix |
-| tools/ | the converter from the synthesised logic to SPICE, and the generator of the results table |
+| tools/ | the converter from the synthesised logic to SPICE, the results table, and the corner and mismatch runs |
