@@ -52,3 +52,8 @@ def test_table_keeps_corner_order():
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(corners.RunError):
         corners.configuration(str(tmp_path / "absent.toml"))
+
+
+def test_shortened_line_keeps_its_figures():
+    figures, _ = corners.parse("satdet", "satdet tt: vsat_margin_db=3.8956, sat_case_low=1 and 8 more\n")
+    assert figures[("tt", "")] == {"vsat_margin_db": pytest.approx(3.8956), "sat_case_low": 1}

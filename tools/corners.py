@@ -22,6 +22,8 @@ from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<where>[^:]+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
 ROW_LINE = re.compile(r"^row \w+, .+$")
+# signoff sim shortens a long line of figures with " and N more"
+SHORTENED = re.compile(r" and \d+ more$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 KEPT = 5
 
@@ -60,7 +62,7 @@ def parse(bench, text):
         if ROW_LINE.match(line):
             rows.append(line)
             continue
-        match = FIGURE_LINE.match(line)
+        match = FIGURE_LINE.match(SHORTENED.sub("", line))
         if not match or match["bench"] != bench:
             continue
         where = match["where"].split()
@@ -76,7 +78,12 @@ def parse(bench, text):
     return figures, rows
 
 
-def run(config, bench, corners, jobs, folder):
+def run(config, bench, corners, jobs, folder, again=False):
+    if again:
+        try:
+            return parse(bench, (folder / f"{bench}.log").read_text())
+        except OSError as error:
+            raise RunError(f"{bench}: {error}") from error
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(jobs), "--out", str(folder / bench)]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -111,12 +118,29 @@ def commit():
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def stamp(folder, out, again):
+    """'DATE from commit HASH' of the runs: a new one's, or with again the last one's."""
+    record = folder / "run.txt"
+    if not again:
+        made = f"{date.today()} from commit {commit()}"
+        record.write_text(made + "\n")
+        return made
+    if record.is_file():
+        return record.read_text().strip() + ", read again from its logs"
+    # a run older than run.txt names its commit only in the table it wrote
+    found = re.search(r"on (\S+ from commit [^.]+)\.", Path(out).read_text()) if Path(out).is_file() else None
+    if not found:
+        raise RunError(f"{record} is missing; run once without --no-run")
+    return found[1] + ", read again from its logs"
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/crossings.toml")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="doc/corners.md")
     parser.add_argument("--folder", default="build/corners")
+    parser.add_argument("--no-run", action="store_true", help="read the logs of the last run again")
     parser.add_argument("--leave-out", action="append", default=[], metavar="BENCH=REASON")
     parser.add_argument("benches", nargs="*")
     options = parser.parse_args(argv)
@@ -137,8 +161,13 @@ def main(argv):
     folder = Path(options.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
+    try:
+        made = stamp(folder, options.out, options.no_run)
+    except RunError as error:
+        print(f"corners: {error}", file=sys.stderr)
+        return 1
     text = ["# alarmsense corners and crossings", "",
-            f"Written by tools/corners.py (make corners) on {date.today()} from commit {commit()}.",
+            f"Written by tools/corners.py (make corners) on {made}.",
             f"Each bench ran once at every corner of {options.config} with `signoff sim --samples 0`,",
             "so the rows judged over mismatch show their nominal figure here. The figures are from the",
             "netlists that signoff sim names in its last line for each bench (below each table).", "",
@@ -154,7 +183,7 @@ def main(argv):
     for bench in [bench for bench in options.benches or benches if bench not in left]:
         print(f"corners: {bench}", flush=True)
         try:
-            figures, found = run(options.config, bench, corners, options.jobs, folder)
+            figures, found = run(options.config, bench, corners, options.jobs, folder, options.no_run)
         except RunError as error:
             failed.append(str(error))
             text += [f"The run of {bench} failed: {error}.", ""]

@@ -98,9 +98,12 @@ cross-wires the filter's bridging capacitors and fails the rejection row. The la
 tests/faults/core_load_link.patch links two segments of a preamplifier load in the layout
 script, and the offset row on the extracted core fails.
 
-The corners and crossings are in doc/corners.md (make corners), and the mismatch samples of the
-threshold and of the 5 mV and 2.5 mV decisions in doc/mismatch.md (make mismatch SEED=7). Each
-table names the commit and command that made it.
+The corners and crossings are in doc/corners.md (make corners, commit 42f5c66, the same circuit
+as 6505532). Every row that those benches judge is met at all eight corners. The closest are the
+threshold at -8.34 dB at ff_hot_lowv (ff, 1.62 V, 85 C, passives high), vsat_margin at 3.06 dB at
+the same crossing, and rejection at 34.8 dB at the lowest RC (tt_cold_rclow). The mismatch
+samples of the threshold and of the 5 mV and 2.5 mV decisions are in doc/mismatch.md (make
+mismatch SEED=7). Each table names the commit and command that made it.
 
 ## 3. Design notes
 
@@ -136,7 +139,9 @@ The commands below do all the set-up on a fresh clone.
 
 `make model`, `make tester` and `make datasheet` are not built yet. They stop with an error that
 says so, and each is listed in signoff/pending. `make corners` and `make mismatch` run outside
-CI, and each took about an hour on a shared 8-core machine.
+CI. On an 8-core machine shared with the other runs, make corners took 89 minutes and make
+mismatch about 110 minutes. `tools/corners.py --no-run` and `tools/mismatch.py --no-run` write
+their tables again from the last run's logs.
 
 The tools below must be on PATH. They come with the chip machine image, and `.ci/run` checks
 for each of them and stops if one is missing.
