@@ -152,7 +152,8 @@ signoff/pending.
        re-centres the threshold (notes/gain-ratio-matching.md, notes/centring.md).
      - ratio_mismatch row (bench/ratio.sp, sigma of 30 samples at most 0.333 dB, that is
        3 sigma within 1 dB); the threshold's mean and 3 sigma over 10 samples in
-       doc/mismatch.md (make mismatch SEED=7).
+       doc/mismatch.md (make mismatch SEED=7): mean -9.08 dB and sigma 0.21 dB over 10
+       samples at tt, -9.69 to -8.46 dB at 3 sigma.
    * - F1
      - With no signal MODE_HI toggled 67 times between 20 and 100 us at tt, because each HYS
        edge kicked the detectors and CMP, decided by offset alone, flipped back.
@@ -177,13 +178,15 @@ signoff/pending.
    * - F3
      - At 5 mV the held levels are only 8 to 12 mV apart, and no 5 mV run had mismatch.
      - serious
-     - The step bench at 5 mV over 20 samples at tt and at ff_hot.
+     - The step bench at 5 mV over 20 samples at tt and at ff_hot. Every sample decided
+       right at both corners, so no design change followed.
      - doc/mismatch.md (make mismatch SEED=7).
    * - F4
      - The sensitivity figure had no offset in it.
      - minor
-     - The step bench at 2.5 mV over 10 samples at tt. The carrier floor of F1 lies above
-       2.5 mV, so those samples give MODE_HI at -3 dB by design.
+     - The step bench at 2.5 mV over 10 samples at tt. The carrier floor of F1 lies near
+       3.3 mV at tt, so 8 of the 10 samples hold MODE_HI at -3 dB, the safe mode, and 2 decide
+       right. Every sample gives MODE_HI at -15 dB.
      - doc/mismatch.md; the sensitivity stretch row.
    * - P1
      - A missing hold-capacitor unit moves no row, and a follower wired to the other

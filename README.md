@@ -102,8 +102,12 @@ The corners and crossings are in doc/corners.md (make corners, commit 42f5c66, t
 as 6505532). Every row that those benches judge is met at all eight corners. The closest are the
 threshold at -8.34 dB at ff_hot_lowv (ff, 1.62 V, 85 C, passives high), vsat_margin at 3.06 dB at
 the same crossing, and rejection at 34.8 dB at the lowest RC (tt_cold_rclow). The mismatch
-samples of the threshold and of the 5 mV and 2.5 mV decisions are in doc/mismatch.md (make
-mismatch SEED=7). Each table names the commit and command that made it.
+samples are in doc/mismatch.md (make mismatch SEED=7, the circuit of 6505532). Over 10 samples
+at tt the threshold's mean is -9.08 dB with a sigma of 0.21 dB, -9.69 to -8.46 dB at 3 sigma.
+Every one of 20 samples at 5 mV decided right at tt and at ff_hot. At 2.5 mV, 2 of 10 samples
+decided right, and the other 8 held MODE_HI at -3 dB because the carrier lies under their
+idle floor. The sensitivity is therefore 3.0 to 3.7 mV on the nominal circuit, and the floor
+moves with mismatch. Each table names the commit and command that made it.
 
 ## 3. Design notes
 
