@@ -29,3 +29,10 @@ not hold the flag near the floor. The floor was 3.63, 2.74 and 3.63 mV with it a
 The floor follows the mean of HOLD_S, and a lower tap would leave too little margin against
 the offset of the comparator and the two detectors, so the sensitivity stretch row is
 missed.
+
+Over mismatch the floor moves. In make mismatch SEED=7 (doc/mismatch.md) 2 of 10 samples at
+2.5 mV and tt decided MODE_LO at -3 dB, so their floor lay under 2.5 mV, while the nominal floor
+is 3.3 mV. The margin of VMIN over the rest level at no signal (5.4 to 5.65 mV nominal) has not
+been run over mismatch. A sample whose VMIN fell to the rest level would leave IDLE low with no
+signal, and the idle row would then catch the oscillation again. A mismatch run of the idle
+bench is the next check of this flag.
