@@ -164,9 +164,10 @@ for each of them and stops if one is missing.
 off until it ends in SIGNOFF PASS.
 
 CI runs `.ci/run`, which installs pytest, checks for the tools above, runs `make check` with an
-empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone it took
-1583 s and 146 CPU minutes on 8 cores, while other runs shared the machine. On a 2-core machine
-the same CPU time comes to about 75 minutes.
+empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone of commit
+15ff53b on an otherwise idle 8-core machine it took 1092 s and 132 CPU minutes, and ended in
+SIGNOFF OPEN for the channel (the six rows of the model and the logic) and SIGNOFF PASS for the
+core. On a 2-core machine the same CPU time comes to about 70 minutes.
 
 ## 5. Benches
 
