@@ -101,7 +101,8 @@ The table below lists the findings.
        where the 20 MHz rejection is about 32.5 dB.
      - minor
      - Budget corrected; that crossing is run before the corners are closed.
-     - rejection row at every corner; the crossing runs are not done yet (pending).
+     - rejection row at every corner; doc/corners.md gives 34.8 dB at that crossing
+       (tt_cold_rclow, make corners).
    * - S1
      - A dead saturation detector passes every row: at a 40 mV carrier and C-I = -10 dB
        Amp_I limits, CMP stays low, and only SAT_S or SAT_I can raise MODE_HI.
@@ -109,8 +110,8 @@ The table below lists the findings.
      - A run at every corner where the 40 mV, -10 dB case must set both flags and the
        20 mV, -9 dB case must leave them low.
      - saturation_flags and saturation_quiet rows (bench/saturation.sp, the whole channel
-       with its logic, at every corner). saturation_flags is missed at ff_hot, where SAT_I
-       stays low (pending, notes/satdet-flag-i-at-ff-hot.md).
+       with its logic, at every corner). saturation_flags was missed at ff_hot and is met
+       since attempt 3 (F2 below).
    * - S2
      - Test mode never runs on transistors, so a miswired TEST pair passes every row; a
        sensitivity sweep with one in-band tone never flips and reads as sensitive to zero.
