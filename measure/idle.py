@@ -9,11 +9,10 @@ and vdda. Each stretch is judged after its first SETTLE seconds: MODE_HI must st
 no edge.
 """
 
-import os
 import sys
-from pathlib import Path
 
-from measure.waves import MeasureError, crossings, read_table
+from measure.report import post
+from measure.waves import MeasureError, crossings
 
 SETTLE = 10e-6
 SHORTEST = 25e-6
@@ -57,16 +56,7 @@ def judge(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = judge(read_table(folder / "idle.txt", COLUMNS))
-    except MeasureError as error:
-        print(f"idle: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return post("idle", "idle.txt", COLUMNS, judge, argv)
 
 
 if __name__ == "__main__":

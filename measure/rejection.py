@@ -7,11 +7,10 @@ The deck writes rejection.txt with columns frequency, lpf_db and path_db.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from measure.waves import MeasureError, read_table
+from measure.report import post
+from measure.waves import MeasureError
 
 CARRIER_HZ = 5e6
 INTERFERER_HZ = 20e6
@@ -41,16 +40,7 @@ def analyse(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(read_table(folder / "rejection.txt", ["lpf_db", "path_db"]))
-    except MeasureError as error:
-        print(f"rejection: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post("rejection", "rejection.txt", ["lpf_db", "path_db"], analyse, argv)
 
 
 if __name__ == "__main__":

@@ -7,11 +7,10 @@ The deck writes saturation.txt with columns time, carrier, mode_hi, sat_s, sat_i
 vdda. Each segment is judged over its last JUDGED seconds.
 """
 
-import os
 import sys
-from pathlib import Path
 
-from measure.waves import MeasureError, read_table
+from measure.report import post
+from measure.waves import MeasureError
 
 JUDGED = 8e-6
 COLUMNS = ["carrier", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
@@ -45,16 +44,7 @@ def judge(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = judge(read_table(folder / "saturation.txt", COLUMNS))
-    except MeasureError as error:
-        print(f"saturation: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return post("saturation", "saturation.txt", COLUMNS, judge, argv)
 
 
 if __name__ == "__main__":

@@ -8,11 +8,10 @@ mode_hi, sat_s, sat_i and vdda. Segments are the stretches of constant C-I.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from measure.waves import MeasureError, crossings, read_table
+from measure.report import post
+from measure.waves import MeasureError, crossings
 
 THRESHOLD_DB = -9.0
 LOW_SIDE_DB = -6.0
@@ -81,17 +80,7 @@ def judge(table):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = read_table(folder / "step.txt", ["ci_db", "mode_hi", "sat_s", "sat_i", "vdda"])
-        figures = judge(table)
-    except MeasureError as error:
-        print(f"step: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post("step", "step.txt", ["ci_db", "mode_hi", "sat_s", "sat_i", "vdda"], judge, argv)
 
 
 if __name__ == "__main__":
