@@ -15,6 +15,7 @@ BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 JOBS       ?= 4
 SEED       ?= 7
 SAMPLES    ?=
+SETS       ?=
 
 all: $(BUILT)
 
@@ -78,9 +79,10 @@ corners: all
 	  --leave-out "power=the power row holds at the typical corner alone, where CI runs it"
 
 # ---- mismatch samples of the whole channel, outside CI ---------------------------
-# SAMPLES replaces the count of every set, for a short run.
+# SAMPLES replaces the count of every set, for a short run; SETS runs the named sets alone.
 mismatch: all
-	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
+	  $(if $(SETS),--only $(SETS))
 
 model tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2

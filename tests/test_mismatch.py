@@ -91,7 +91,7 @@ def test_step_summary_counts_each_decision():
 
 def test_wrong_decision_is_listed():
     item = mismatch.Set("step_5mv_tt", "step", "tt", 2, "0.005")
-    _, failures = mismatch.judge(item, [("s1", {"lo_ok": 0, "hi_ok": 1}, ""), ("s2", {"lo_ok": 1, "hi_ok": 1}, "")])
+    _, failures = mismatch.judge(item, [("s1", {"lo_ok": 0, "hi_ok": 1}, ""), ("s2", {"lo_ok": 1, "hi_ok": 1}, "")], [])
     assert failures == [("step_5mv_tt", "s1", "wrong decision: lo_ok")]
 
 
@@ -104,3 +104,51 @@ def test_sample_logs_join_post_output(tmp_path):
     logs = mismatch.sample_logs(tmp_path, "step")
     assert list(logs) == ["tt_carrier_0.005_sample_70001"]
     assert mismatch.figures(logs["tt_carrier_0.005_sample_70001"], ["lo_ok", "hi_ok"]) == {"lo_ok": 1.0, "hi_ok": 1.0}
+
+
+# ---- every other row ----------------------------------------------------------------
+
+ROWS = [
+    {"name": "settling", "figure": "step.settle_us", "at": {"carrier": 0.02}, "max": 20},
+    {"name": "decide_5mv_lo", "figure": "step.lo_ok", "at": {"carrier": 0.005}, "min": 1},
+    {"name": "power", "figure": "power.total_mw", "corners": ["tt"], "max": 2.5},
+    {"name": "offset", "figure": "offset.decision_mv", "samples": 30, "min": -8, "max": 8},
+    {"name": "stability", "figure": "stability.pm_min_deg", "min": 45},
+]
+
+
+def test_rows_of_a_set_follow_bench_carrier_and_corner():
+    step = mismatch.Set("rows_step_tt", "step", "tt", 6, "0.02")
+    assert [row.name for row in mismatch.rows_of(step, ROWS)] == ["settling"]
+    power = mismatch.Set("rows_power_ff", "power", "ff_hot", 4)
+    with pytest.raises(mismatch.MismatchError, match="no row judges"):
+        mismatch.rows_of(power, ROWS)
+    offset = mismatch.Set("rows_offset_tt", "offset", "tt", 4)
+    with pytest.raises(mismatch.MismatchError, match="no row judges"):
+        mismatch.rows_of(offset, ROWS)
+
+
+def test_rows_summary_counts_the_samples_that_meet_the_limit():
+    rows = [mismatch.Row("stability", "pm_min_deg", least=45)]
+    for values in ([52.0, 44.0, 50.0], [44.0, 50.0, 52.0]):
+        results = [(f"s{n}", {"pm_min_deg": value}, "") for n, value in enumerate(values)]
+        found = mismatch.rows_summary(rows, results)["rows"]["stability"]
+        assert found["least"] == 44.0 and found["greatest"] == 52.0
+        assert found["met"] == 2
+        assert found["mean"] == pytest.approx(48.6667, abs=1e-3)
+
+
+def test_a_missed_row_is_listed_as_a_failure():
+    item = mismatch.Set("rows_stability_tt", "stability", "tt", 2)
+    results = [("s1", {"pm_min_deg": 44.5}, ""), ("s2", {"pm_min_deg": 60.0}, ""), ("s3", None, "no figure pm_min_deg")]
+    summary, failures = mismatch.judge(item, results, ROWS)
+    assert summary["failed"] == 1
+    assert ("rows_stability_tt", "s1", "misses stability") in failures
+    assert ("rows_stability_tt", "s3", "no figure pm_min_deg") in failures
+    assert not any(sample == "s2" for _, sample, _ in failures)
+
+
+def test_upper_limits_are_judged_the_right_way():
+    row = mismatch.Row("settling", "settle_us", most=20)
+    assert mismatch.meets(row, 3.1) and not mismatch.meets(row, 40.0)
+    assert mismatch.limit_text(mismatch.Row("x", "y", least=-11, most=-7)) == "at least -11, at most -7"

@@ -4,12 +4,13 @@
 # ============================================================================
 """Run the whole channel over fixed-seed mismatch samples and write the table.
 
-Usage: mismatch.py [--seed N] [--samples N] [--jobs N] [--output FILE] [--no-run]
+Usage: mismatch.py [--seed N] [--samples N] [--jobs N] [--output FILE] [--no-run] [--only SET ...]
 
 Each set is one `signoff sim` call with --samples and --seed, which gives every sample
 its own run folder under build/mismatch/. --samples replaces the count of every set, for
-a short run, and --no-run writes the table again from the folders of the last run. A sample
-whose figures are missing counts as a failure.
+a short run, and --no-run writes the table again from the folders of the last run. --only
+runs the named sets and reads the others from their last run; each set keeps the command and
+commit that made it. A sample whose figures are missing counts as a failure.
 """
 
 import argparse
@@ -18,10 +19,12 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 CONFIG = "signoff/alarmsense.toml"
+LIMITS = "signoff/alarmsense.limits.toml"
 FOLDER = Path("build/mismatch")
 THRESHOLD_LIMITS = (-11.0, -7.0)
 
@@ -51,6 +54,61 @@ SETS = [
     Set("step_5mv_ff_hot", "step", "ff_hot", 20, "0.005"),
     Set("step_2p5mv_tt", "step", "tt", 10, "0.0025"),
 ]
+
+# Every other row at tt. The whole-channel benches take 3 to 5 CPU minutes a sample, so
+# they get fewer samples than the block benches.
+ROW_SETS = [
+    Set("rows_step_tt", "step", "tt", 6, "0.02"),
+    Set("rows_saturation_tt", "saturation", "tt", 6),
+    Set("rows_idle_tt", "idle", "tt", 6),
+    Set("rows_power_tt", "power", "tt", 4),
+    Set("rows_rejection_tt", "rejection", "tt", 10),
+    Set("rows_stability_tt", "stability", "tt", 10),
+    Set("rows_startup_tt", "startup", "tt", 10),
+    Set("rows_amp_ac_tt", "amp_ac", "tt", 10),
+    Set("rows_satdet_tt", "satdet", "tt", 10),
+]
+
+
+# ---- rows and limits -------------------------------------------------------------
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    least: float = None
+    most: float = None
+
+
+def spec_rows(files=(LIMITS, CONFIG)):
+    """Every [[spec]] row of the configuration, locked ones first."""
+    rows = []
+    for name in files:
+        try:
+            rows += tomllib.loads(Path(name).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MismatchError(f"{name}: {error}") from None
+    return rows
+
+
+def rows_of(item, rows):
+    """The rows that a set's bench judges at its corner and carrier, without their own samples."""
+    found = []
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench != item.bench or "samples" in row or item.corner not in row.get("corners", [item.corner]):
+            continue
+        carrier = row.get("at", {}).get("carrier")
+        if carrier is not None and (not item.carrier or not math.isclose(float(item.carrier), carrier)):
+            continue
+        found.append(Row(row["name"], figure, row.get("min"), row.get("max")))
+    if not found:
+        raise MismatchError(f"no row judges {item.label()}")
+    return found
+
+
+def meets(row, value):
+    return (row.least is None or value >= row.least) and (row.most is None or value <= row.most)
 
 
 # ---- reading the runs ----------------------------------------------------------
@@ -121,6 +179,25 @@ def threshold_summary(results):
     return summary
 
 
+def rows_summary(rows, results):
+    """Per row: samples read, mean, sigma, least, greatest and the count that meets it."""
+    good = [found for _, found, _ in results if found is not None]
+    summary = {"runs": len(results), "failed": len(results) - len(good), "rows": {}}
+    for row in rows:
+        values = [found[row.figure] for found in good]
+        mean, sigma, _ = spread(values)
+        summary["rows"][row.name] = {"figure": row.figure, "mean": mean, "sigma": sigma, "least": min(values),
+                                     "greatest": max(values), "met": sum(1 for value in values if meets(row, value)),
+                                     "limit": limit_text(row)}
+    return summary
+
+
+def limit_text(row):
+    parts = ([f"at least {row.least:g}"] if row.least is not None else []) + \
+            ([f"at most {row.most:g}"] if row.most is not None else [])
+    return ", ".join(parts)
+
+
 def step_summary(results):
     good = [found for _, found, _ in results if found is not None]
     return {"runs": len(results), "failed": len(results) - len(good),
@@ -137,11 +214,14 @@ def inside(figure):
     return "yes" if figure["inside"] else "no"
 
 
-def table(sets, summaries, failures, command, commit):
+def table(sets, summaries, failures, stamps):
     lines = ["# Mismatch samples of the channel", "",
-             f"The figures below are from the schematic, made by `{command}` at commit {commit}.",
-             "Each sample is one ngspice run of the whole channel with its own mismatch draw, and the",
-             "nominal run of each set is not counted.", "",
+             "The figures below are from the schematic with the extracted core. Each sample is one",
+             "ngspice run with its own mismatch draw, and the nominal run of each set is not counted.",
+             "The sets were made by the commands below.", "",
+             "| Set | Samples | Command | Commit |", "|---|---|---|---|"]
+    lines += [f"| {item.label()} | {item.samples} | `{stamps[item.name][0]}` | {stamps[item.name][1]} |" for item in sets]
+    lines += ["",
              "## 1. Threshold", "",
              "The threshold bench gave the figures below over its samples (dB of C-I). The limit of",
              "-11 to -7 dB holds the rising threshold; the falling one is the release after MODE_HI.", "",
@@ -165,7 +245,7 @@ def table(sets, summaries, failures, command, commit):
               "| Set | Samples | lo_ok right | hi_ok right | Both right | Runs failed |",
               "|---|---|---|---|---|---|"]
     for item in sets:
-        if item.bench != "step":
+        if item.bench != "step" or is_rows(item):
             continue
         summary = summaries.get(item.name)
         if not isinstance(summary, dict):
@@ -173,7 +253,24 @@ def table(sets, summaries, failures, command, commit):
             continue
         lines.append(f"| {item.label()} | {summary['runs']} | {summary['lo_ok']} | {summary['hi_ok']} | "
                      f"{summary['both']} | {summary['failed']} |")
-    lines += ["", "## 3. Failures", ""]
+    lines += ["", "## 3. Every other row at tt", "",
+              "The benches of the other rows gave the figures below over their samples. Met counts the",
+              "samples whose figure meets the row's limit.", "",
+              "| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for item in sets:
+        if not is_rows(item):
+            continue
+        summary = summaries.get(item.name)
+        if not isinstance(summary, dict):
+            lines.append(f"| {item.label()} |  |  | {item.samples} | failed: {summary} |  |  |  |  |")
+            continue
+        read = summary["runs"] - summary["failed"]
+        for name, row in summary["rows"].items():
+            lines.append(f"| {name} | {item.bench}.{row['figure']} | {row['limit']} | {read} of {summary['runs']} | "
+                         f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
+                         f"{row['met']} of {read} |")
+    lines += ["", "## 4. Failures", ""]
     if failures:
         lines.append("The samples below failed or decided wrongly.")
         lines += ["", "| Set | Sample | Failure |", "|---|---|---|"]
@@ -198,11 +295,30 @@ def simulate(item, seed, jobs):
     print(done.stdout, end="", flush=True)
 
 
-def judge(item, results):
+def is_rows(item):
+    return item.name.startswith("rows_")
+
+
+def names_of(item, rows):
+    if item.bench == "threshold":
+        return ["rise_db", "fall_db"]
+    if is_rows(item):
+        return [row.figure for row in rows_of(item, rows)]
+    return ["lo_ok", "hi_ok"]
+
+
+def judge(item, results, rows):
     """Summary of a set and its failed samples [(set, sample, reason)]."""
     failures = [(item.name, sample, reason) for sample, found, reason in results if found is None]
     if item.bench == "threshold":
         return threshold_summary(results), failures
+    if is_rows(item):
+        judged = rows_of(item, rows)
+        for sample, found, _ in results:
+            missed = [row.name for row in judged if found is not None and not meets(row, found[row.figure])]
+            if missed:
+                failures.append((item.name, sample, "misses " + ", ".join(missed)))
+        return rows_summary(judged, results), failures
     summary = step_summary(results)
     for sample, found, _ in results:
         if found is not None and (found["lo_ok"] < 1 or found["hi_ok"] < 1):
@@ -211,57 +327,75 @@ def judge(item, results):
     return summary, failures
 
 
-def stamp_of_run(args):
-    """(command, commit, samples) of the run: a new one, or for --no-run the last one's."""
-    stamp = FOLDER / "run.txt"
-    if args.no_run:
-        try:
-            command, commit, samples = stamp.read_text().splitlines()[:3]
-            return command, commit, int(samples)
-        except (OSError, ValueError):
-            raise MismatchError(f"{stamp} is missing or garbled; run once without --no-run") from None
-    # The commit is taken before the runs, so a later edit cannot be credited with them.
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], text=True,
-                            capture_output=True).stdout.strip() or "unknown"
-    command = f"make mismatch SEED={args.seed}" + (f" SAMPLES={args.samples}" if args.samples else "")
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    stamp.write_text(f"{command}\n{commit}\n{args.samples}\n")
-    return command, commit, args.samples
+def commit_now():
+    return subprocess.run(["git", "describe", "--always", "--dirty"], text=True,
+                          capture_output=True).stdout.strip() or "unknown"
+
+
+def stamp_of(item):
+    """(command, commit) of a set's last run. The first sets were run before stamps were kept
+    per set, and read the run.txt of that whole run."""
+    for path in (FOLDER / f"{item.name}.stamp",) + (() if is_rows(item) else (FOLDER / "run.txt",)):
+        if path.is_file():
+            lines = path.read_text().splitlines()
+            if len(lines) >= 2:
+                return lines[0], lines[1]
+            raise MismatchError(f"{path} is garbled")
+    raise MismatchError(f"{item.name} has no run; run it once without --no-run")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="fixed-seed mismatch runs of the channel")
     parser.add_argument("--seed", type=int, default=7)
-    parser.add_argument("--samples", type=int, default=0, help="count of every set (default: each set's own)")
+    parser.add_argument("--samples", type=int, default=0, help="count of every set run now (default: each set's own)")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", default="doc/mismatch.md")
     parser.add_argument("--no-run", action="store_true", help="write the table from the last run's folders")
+    parser.add_argument("--only", nargs="+", metavar="SET", help="run these sets; read the others from their last run")
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples must be 2 or more")
+    every = SETS + ROW_SETS
+    unknown = set(args.only or []) - {item.name for item in every}
+    if unknown:
+        parser.error("no set " + ", ".join(sorted(unknown)))
+    to_run = set() if args.no_run else {item.name for item in every if not args.only or item.name in args.only}
+
     try:
-        command, commit, samples = stamp_of_run(args)
+        rows = spec_rows()
     except MismatchError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 2
+    # The commit is taken before the runs, so a later edit cannot be credited with them.
+    commit = commit_now()
+    command = f"make mismatch SEED={args.seed}" + (f" SAMPLES={args.samples}" if args.samples else "") + \
+        (f" SETS='{' '.join(args.only)}'" if args.only else "")
+    FOLDER.mkdir(parents=True, exist_ok=True)
 
-    sets = [Set(item.name, item.bench, item.corner, samples or item.samples, item.carrier) for item in SETS]
-    summaries, failures = {}, []
-    for item in sets:
-        if not args.no_run:
+    sets, summaries, failures, stamps = [], {}, [], {}
+    for base in every:
+        count = args.samples if args.samples and base.name in to_run else base.samples
+        item = Set(base.name, base.bench, base.corner, count, base.carrier)
+        if item.name in to_run:
+            (FOLDER / f"{item.name}.stamp").write_text(f"{command}\n{commit}\n")
             simulate(item, args.seed, args.jobs)
-        names = ["rise_db", "fall_db"] if item.bench == "threshold" else ["lo_ok", "hi_ok"]
-        results = read_samples(sample_logs(FOLDER / item.name, item.bench), names)
-        if len(results) != item.samples:
-            failures.append((item.name, "all", f"{len(results)} sample runs found, {item.samples} expected"))
         try:
-            summaries[item.name], found = judge(item, results)
+            stamps[item.name] = stamp_of(item)
+            results = read_samples(sample_logs(FOLDER / item.name, item.bench), names_of(item, rows))
+            if not results:
+                raise MismatchError("no sample run found")
+            if len(results) != item.samples and item.name in to_run:
+                failures.append((item.name, "all", f"{len(results)} sample runs found, {item.samples} expected"))
+            item.samples = len(results)
+            summaries[item.name], found = judge(item, results, rows)
             failures += found
         except MismatchError as error:
+            stamps.setdefault(item.name, ("none", "none"))
             summaries[item.name] = str(error)
             failures.append((item.name, "all", str(error)))
+        sets.append(item)
 
-    text = table(sets, summaries, failures, command, commit)
+    text = table(sets, summaries, failures, stamps)
     Path(args.output).write_text(text)
     print(text)
     return 1 if failures else 0
