@@ -4,9 +4,13 @@
 `timescale 1ns / 1ps
 
 // SEARCH picks the controller: 0 threshold from MODE_LO, 1 threshold from MODE_HI,
-// 2 smallest carrier. Scalar ports only: d_cosim maps vector bits most significant first.
+// 2 smallest carrier. LOW_END, HIGH_END and WIDTH pass to the threshold controller.
+// Scalar ports only: d_cosim maps vector bits most significant first.
 module search_top #(
-    parameter int SEARCH = 0
+    parameter int SEARCH   = 0,
+    parameter int LOW_END  = 32,
+    parameter int HIGH_END = 416,
+    parameter int WIDTH    = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -36,7 +40,7 @@ module search_top #(
             sensitivity_ctl u_ctl (.clk, .rst_n, .mode_hi, .code, .high_ci, .strobe, .done);
         end else begin : g_threshold
             assign high_ci = 1'b0;
-            threshold_ctl #(.FALL(SEARCH == 1)) u_ctl (.clk, .rst_n, .mode_hi, .code, .strobe, .done);
+            threshold_ctl #(.FALL(SEARCH == 1), .LOW_END(LOW_END), .HIGH_END(HIGH_END), .WIDTH(WIDTH)) u_ctl (.clk, .rst_n, .mode_hi, .code, .strobe, .done);
         end
     endgenerate
 

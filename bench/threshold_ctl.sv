@@ -4,13 +4,18 @@
 `timescale 1ns / 1ps
 
 // C-I is coded as ci_db = -16 + code / 32. The bracket starts at -15 dB (MODE_HI) and
-// -3 dB (MODE_LO) and halves until it is at most 0.25 dB wide.
+// -3 dB (MODE_LO) and halves until it is at most 0.25 dB wide. LOW_END, HIGH_END and
+// WIDTH narrow the bracket and its last width in codes; the home states stay at
+// -15 and -3 dB.
 module threshold_ctl #(
-    parameter bit FALL   = 1'b0,
-    parameter int START  = 300,
-    parameter int TRIAL  = 80,
-    parameter int STEADY = 30,
-    parameter int LIMIT  = 400
+    parameter bit FALL     = 1'b0,
+    parameter int LOW_END  = 32,
+    parameter int HIGH_END = 416,
+    parameter int WIDTH    = 8,
+    parameter int START    = 300,
+    parameter int TRIAL    = 80,
+    parameter int STEADY   = 30,
+    parameter int LIMIT    = 400
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -38,8 +43,8 @@ module threshold_ctl #(
         if (!rst_n) begin
             state  <= WAIT_START;
             code   <= HOME;
-            low    <= CODE_HI;
-            high   <= CODE_LO;
+            low    <= 9'(LOW_END);
+            high   <= 9'(HIGH_END);
             count  <= '0;
             strobe <= 1'b0;
             done   <= 1'b0;
@@ -74,7 +79,7 @@ module threshold_ctl #(
                         if (mode_hi) low <= code;
                         else         high <= code;
                         if (mode_hi != HOME_HI) state <= RESTORE;
-                        else if ((mode_hi ? high - code : code - low) <= 9'd8) state <= FINISHED;
+                        else if ((mode_hi ? high - code : code - low) <= 9'(WIDTH)) state <= FINISHED;
                     end
                 end
 
@@ -91,7 +96,7 @@ module threshold_ctl #(
                         steady <= '0;
                     end else if (steady == 6'(STEADY - 1)) begin
                         first <= 1'b1;
-                        if (high - low <= 9'd8) state <= FINISHED;
+                        if (high - low <= 9'(WIDTH)) state <= FINISHED;
                         else                     state <= TRY;
                     end else begin
                         steady <= steady + 1'b1;
