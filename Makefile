@@ -82,7 +82,14 @@ corners: all
 mismatch: all
 	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
-model tester datasheet:
+# ---- model: fit at tt, both bisections, and the decision map -------------------------
+model: all core-layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
+	$(PYTHON) tools/decision_map.py --fit build/model/spec/model/tt/fit.json \
+	  --run "signoff sim $(CONFIG) model --corner tt" --csv doc/decision_map.csv
+	$(PYTHON) tools/decision_plot.py doc/decision_map.csv doc/decision_map.png
+
+tester datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

@@ -91,6 +91,12 @@ def droop(table, name):
 
 def fit(ac, ac_hys, carrier, interferer, comparator):
     """Model parameters from the tables of the block runs and the offset run's figures."""
+    for name in ("decision_mv", "window_mv"):
+        if name not in comparator:
+            raise MeasureError(f"the offset run printed no {name}")
+    if comparator["window_mv"] <= 0:
+        raise MeasureError("the comparator's window is not positive")
+
     frequency = np.asarray(ac["scale"])
     response = {name: np.asarray(ac[f"{name}_re"]) + 1j * np.asarray(ac[f"{name}_im"]) for name in ("filter", "amp_s", "amp_i")}
     hys = np.asarray(ac_hys["amp_i_re"]) + 1j * np.asarray(ac_hys["amp_i_im"])
@@ -140,12 +146,6 @@ def fit(ac, ac_hys, carrier, interferer, comparator):
                                   ([step["xch.aip"] - step["xch.ain"] for step in steps_s], period,
                                    np.array([np.mean(step["xch.hold_i"]) for step in steps_s]))],
                                  pdi_rest, pdi_droop)
-
-    for name in ("decision_mv", "window_mv"):
-        if name not in comparator:
-            raise MeasureError(f"the offset run printed no {name}")
-    if comparator["window_mv"] <= 0:
-        raise MeasureError("the comparator's window is not positive")
 
     parameters.update({
         "amps_gain": amps_gain, "amps_pole": amps_pole, "amps_limit": amps["limit"], "amps_degen": amps["degeneration"],
