@@ -21,11 +21,26 @@ module as_logic #(
     output logic [2:0] test_out
 );
 
+    // ---- reset synchroniser ------------------------------------------------
+    // RST_N clears every flop at once but is released through two flops, so the
+    // release reaches the rest of the logic just after a clock edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // ---- synchronisers -----------------------------------------------------
     logic [5:0] meta, sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             meta <= '0;
             sync <= '0;
         end else begin
@@ -42,8 +57,8 @@ module as_logic #(
     logic [$clog2(HOLDOFF+1)-1:0] holdoff;
     logic                         ready;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             holdoff <= '0;
         else if (!ready)
             holdoff <= holdoff + 1'b1;
@@ -59,8 +74,8 @@ module as_logic #(
     logic [CW-1:0] dec_count;
     logic          idle_flag;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             dec       <= 1'b0;
             dec_count <= '0;
         end else if (idle_flag) begin
@@ -85,8 +100,8 @@ module as_logic #(
     assign flag_raw  = {idle_s, sat_i_s, sat_s_s};
     assign idle_flag = flag[2];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             flag          <= '0;
             flag_count[0] <= '0;
             flag_count[1] <= '0;
@@ -109,8 +124,8 @@ module as_logic #(
     end
 
     // ---- outputs -----------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mode_hi  <= 1'b1;
             hys      <= 1'b0;
             tsel     <= 1'b0;
