@@ -54,17 +54,22 @@ module as_logic #(
 
     // ---- hold-off after reset ----------------------------------------------
     // The analog needs time to settle, so the decision is held low and MODE_HI high.
-    logic [$clog2(HOLDOFF+1)-1:0] holdoff;
-    logic                         ready;
+    // MODE_HI is held for one debounce more, so that a CMP already high at the end
+    // of the hold-off raises DEC before MODE_HI is released.
+    localparam int SETTLE = HOLDOFF + DEBOUNCE;
+
+    logic [$clog2(SETTLE+1)-1:0] holdoff;
+    logic                        ready, decided;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             holdoff <= '0;
-        else if (!ready)
+        else if (!decided)
             holdoff <= holdoff + 1'b1;
     end
 
-    assign ready = (holdoff == HOLDOFF[$bits(holdoff)-1:0]);
+    assign ready   = (holdoff >= HOLDOFF[$bits(holdoff)-1:0]);
+    assign decided = (holdoff == SETTLE[$bits(holdoff)-1:0]);
 
     // ---- comparator debounce -----------------------------------------------
     // With no carrier the comparator sees offset alone, and each HYS edge it causes
@@ -131,7 +136,7 @@ module as_logic #(
             tsel     <= 1'b0;
             test_out <= '0;
         end else begin
-            mode_hi  <= !ready | dec | (|flag) | q_hi_s;
+            mode_hi  <= !decided | dec | (|flag) | q_hi_s;
             hys      <= dec | idle_flag;
             tsel     <= tm_s;
             test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
