@@ -31,7 +31,7 @@ module as_logic #(
         if (!rst_n)
             reset_sync <= '0;
         else
-            reset_sync <= {reset_sync[0], 1'b1};
+            reset_sync <= {reset_sync[0], rst_n};
     end
 
     assign reset_n = reset_sync[1];
