@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet clean
+.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -42,6 +42,13 @@ build/as_logic.json: $(RTL)
 
 build/as_logic.spice: build/as_logic.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(KIT_SPICE) as_logic $@
+
+# ---- logic testbench and flow, run once ------------------------------------------------
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # ---- drawn core ----------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -4,16 +4,17 @@
 `timescale 1ns / 1ps
 
 // Levels are peak amplitudes per side at the detector inputs, in mV. The figures are round
-// values of the typical corner on the schematic with the extracted core:
-//   GAIN_S        250 mV for a 20 mV carrier (architecture, gain plan)
-//   K_CARRIER     carrier share of the I-path peak for zero-phase tones (architecture, gain plan)
-//   THRESHOLD_DB  rising threshold at tt (README, results, threshold row)
-//   HYS_STEP_DB   Amp_I gain step while HYS is high (README, results, hys_step row)
-//   WINDOW_MV     Schmitt window at the detector outputs (README, results, drawn core)
-//   VSAT_MV       3.9 dB over the 250 mV level of the 20 mV carrier (README, vsat_margin row)
-//   SAT_HYS_MV    saturation comparator hysteresis (README, sat_hysteresis row)
-//   FLOOR_MV      the idle flag's carrier floor of 3.3 mV at tt, times GAIN_S (idle oscillation note)
-//   BLEED_MV_US   sets a -15 to -3 dB release near 3 us, as the settling row's 2.75 us at tt
+// values at the typical corner, schematic with the extracted core:
+//   GAIN_S        250 mV for a 20 mV carrier (alarmsense architecture, section 4, Gain plan)
+//   K_CARRIER     carrier share of the I-path peak for zero-phase tones (same section)
+//   THRESHOLD_DB  rising threshold, -9.09 dB (alarmsense overview, section 2, Results, threshold)
+//   HYS_STEP_DB   Amp_I gain step while HYS is high, 1.39 dB (same table, hys_step)
+//   WINDOW_MV     Schmitt window of 0.53 to 0.58 mV at the detector outputs (same section)
+//   VSAT_MV       3.9 dB over the 250 mV level of the 20 mV carrier (same table, vsat_margin)
+//   SAT_HYS_MV    saturation comparator hysteresis, 23 mV (same table, sat_hysteresis)
+//   FLOOR_MV      the idle flag's carrier floor of 3.3 mV, times GAIN_S (note on MODE_HI
+//                 oscillating with no input)
+//   BLEED_MV_US   puts a -15 to -3 dB release near 3 us, as the settling row's 2.75 us
 // Neither amplifier limits in this model; saturation is judged on the held levels alone.
 module logic_channel #(
     parameter real GAIN_S       = 12.5,
