@@ -23,7 +23,8 @@ module as_logic #(
 
     // ---- reset synchroniser ------------------------------------------------
     // RST_N clears every flop at once but is released through two flops, so the
-    // release reaches the rest of the logic just after a clock edge.
+    // release reaches the rest of the logic just after a clock edge. The first stage
+    // takes RST_N as its data in place of a constant, so the kit netlist needs no tie cell.
     logic [1:0] reset_sync;
     logic       reset_n;
 
