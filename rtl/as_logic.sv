@@ -21,11 +21,27 @@ module as_logic #(
     output logic [2:0] test_out
 );
 
+    // ---- reset synchroniser ------------------------------------------------
+    // RST_N clears every flop at once but is released through two flops, so the
+    // release reaches the rest of the logic just after a clock edge. The first stage
+    // takes RST_N as its data in place of a constant, so the kit netlist needs no tie cell.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], rst_n};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // ---- synchronisers -----------------------------------------------------
     logic [5:0] meta, sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             meta <= '0;
             sync <= '0;
         end else begin
@@ -39,17 +55,22 @@ module as_logic #(
 
     // ---- hold-off after reset ----------------------------------------------
     // The analog needs time to settle, so the decision is held low and MODE_HI high.
-    logic [$clog2(HOLDOFF+1)-1:0] holdoff;
-    logic                         ready;
+    // MODE_HI is held for one debounce more, so that a CMP already high at the end
+    // of the hold-off raises DEC before MODE_HI is released.
+    localparam int SETTLE = HOLDOFF + DEBOUNCE;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    logic [$clog2(SETTLE+1)-1:0] holdoff;
+    logic                        ready, decided;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             holdoff <= '0;
-        else if (!ready)
+        else if (!decided)
             holdoff <= holdoff + 1'b1;
     end
 
-    assign ready = (holdoff == HOLDOFF[$bits(holdoff)-1:0]);
+    assign ready   = (holdoff >= HOLDOFF[$bits(holdoff)-1:0]);
+    assign decided = (holdoff == SETTLE[$bits(holdoff)-1:0]);
 
     // ---- comparator debounce -----------------------------------------------
     // With no carrier the comparator sees offset alone, and each HYS edge it causes
@@ -59,8 +80,8 @@ module as_logic #(
     logic [CW-1:0] dec_count;
     logic          idle_flag;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             dec       <= 1'b0;
             dec_count <= '0;
         end else if (idle_flag) begin
@@ -85,8 +106,8 @@ module as_logic #(
     assign flag_raw  = {idle_s, sat_i_s, sat_s_s};
     assign idle_flag = flag[2];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             flag          <= '0;
             flag_count[0] <= '0;
             flag_count[1] <= '0;
@@ -109,14 +130,14 @@ module as_logic #(
     end
 
     // ---- outputs -----------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mode_hi  <= 1'b1;
             hys      <= 1'b0;
             tsel     <= 1'b0;
             test_out <= '0;
         end else begin
-            mode_hi  <= !ready | dec | (|flag) | q_hi_s;
+            mode_hi  <= !decided | dec | (|flag) | q_hi_s;
             hys      <= dec | idle_flag;
             tsel     <= tm_s;
             test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
