@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet clean
+.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet signoff-tables clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -82,7 +82,17 @@ corners: all
 mismatch: all
 	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
 
-model tester datasheet:
+# ---- tester sequence on transistors, outside CI ------------------------------------
+# STEP is tm, lo, hi, sweep or all; CORNERS lists corners with commas.
+STEP         ?= all
+CORNER       ?= tt
+CORNERS      ?= $(CORNER)
+TESTER_JOBS  ?= 3
+
+tester: all core-layout
+	$(PYTHON) tools/tester.py --step $(STEP) --corners $(CORNERS) --jobs $(TESTER_JOBS)
+
+model:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

@@ -1,0 +1,29 @@
+* alarmsense tester bench: a 20 MHz tone in test mode gives MODE_HI
+.include tester_fixture.sp
+.param t_tm_on=16u t_tm_off=1
+.param t_tone={t_tm_on + tm_wait}
+
+* ---- signal inputs idle at 0.9 V through the fixture's 1 kOhm source ----------------
+VSP   srcp   0  0.9
+VSN   srcn   0  0.9
+.param level=0.02 stop={t_tone + 14u}
+
+* ============================================================================
+* stimulus: one tone after the TM wait; judged from 8 us after it
+* ============================================================================
+VA5   a5     0  0
+VA20  a20    0  PWL(0 0 {t_tone} 0 {t_tone + 1n} {level})
+VJDG  judge  0  PWL(0 0 {t_tone + 8u} 0 {t_tone + 8.001u} 1)
+
+* ---- tester source ----------------------------------------------------------------
+BTSIG tsig   0  V = v(a5) * sin(2*pi*5e6*time) + v(a20) * sin(2*pi*20e6*time)
+
+.tran 1n {stop} 0 2n
+.control
+save v(a5) v(a20) v(judge) v(tm) v(tsel) v(cmp) v(sat_s) v(sat_i) v(mode_hi) v(to2) v(to1) v(to0) v(vdda)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tester.txt v(a5) v(a20) v(judge) v(tm) v(tsel) v(cmp) v(sat_s) v(sat_i) v(mode_hi) v(to2) v(to1) v(to0) v(vdda)
+.endc
+.end
