@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet signoff-tables clean
+.PHONY: all typ check test signoff corners mismatch core core-layout model tester datasheet signoff-tables plot-data plots clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -91,6 +91,22 @@ TESTER_JOBS  ?= 3
 
 tester: all core-layout
 	$(PYTHON) tools/tester.py --step $(STEP) --corners $(CORNERS) --jobs $(TESTER_JOBS)
+
+# ---- datasheet, from committed tables only ----------------------------------------
+# signoff-tables copies the last sign-off run's tables; RUN names that run.
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+signoff-tables:
+	@test -n "$(RUN)" || { echo "make signoff-tables: give RUN=\"the run that made build/signoff\"" >&2; exit 2; }
+	$(PYTHON) tools/datasheet.py --copy-signoff build/signoff --run "$(RUN)"
+
+# plot-data runs ngspice; plots needs matplotlib
+plot-data: all core-layout
+	$(PYTHON) tools/plot_data.py
+
+plots:
+	$(PYTHON) tools/plots.py
 
 model:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
