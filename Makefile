@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet clean
+.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet signoff-tables plot-data plots clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -98,9 +98,31 @@ model: all core-layout
 	  --run "signoff sim $(CONFIG) model --corner tt" --csv doc/decision_map.csv
 	$(PYTHON) tools/decision_plot.py doc/decision_map.csv doc/decision_map.png
 
-tester datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 2
+# ---- tester sequence on transistors, outside CI ------------------------------------
+# STEP is tm, lo, hi, sweep or all; CORNERS lists corners with commas.
+STEP         ?= all
+CORNER       ?= tt
+CORNERS      ?= $(CORNER)
+TESTER_JOBS  ?= 3
+
+tester: all core-layout
+	$(PYTHON) tools/tester.py --step $(STEP) --corners $(CORNERS) --jobs $(TESTER_JOBS)
+
+# ---- datasheet, from committed tables only ----------------------------------------
+# signoff-tables copies the last sign-off run's tables; RUN names that run.
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+signoff-tables:
+	@test -n "$(RUN)" || { echo "make signoff-tables: give RUN=\"the run that made build/signoff\"" >&2; exit 2; }
+	$(PYTHON) tools/datasheet.py --copy-signoff build/signoff --run "$(RUN)"
+
+# plot-data runs ngspice; plots needs matplotlib
+plot-data: all core-layout
+	$(PYTHON) tools/plot_data.py
+
+plots:
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build
