@@ -76,7 +76,7 @@ CLI   sati  0    2.5f
 CLH   sath  0    2.5f
 CLL   idle  0    2.5f
 
-.save v(vdda) v(holds) v(holdi) v(holda) v(holdb) v(holdc) v(hold0) v(sats) v(sati) v(sath) v(idle) v(hh) v(xsd.vsat) v(xsd.vmin) i(vpsd)
+.save v(vdda) v(holds) v(holdi) v(holda) v(holdb) v(holdc) v(hold0) v(sats) v(sati) v(sath) v(idle) v(hh) v(xsd.vsat) v(xsh.vsat) v(xsd.vmin) i(vpsd)
 
 .control
 * case high: 40 mV carrier, C-I = -10 dB
@@ -87,6 +87,7 @@ meas tran hi_min min v(sati) from=9u to=12u
 meas tran hs_hold avg v(holds) from=11u to=12u
 meas tran hi_hold avg v(holdi) from=11u to=12u
 meas tran vsat_avg avg v(xsd.vsat) from=11u to=12u
+meas tran vsath_avg avg v(xsh.vsat) from=11u to=12u
 meas tran ha avg v(holda) from=11u to=12u
 meas tran hb avg v(holdb) from=11u to=12u
 meas tran hc avg v(holdc) from=11u to=12u
@@ -96,11 +97,12 @@ meas tran rest_avg avg v(hold0) from=11u to=12u
 meas tran idle_max max v(idle) from=9u to=12u
 let high_s = hs_min gt vsh
 let high_i = hi_min gt vsh
-let ok = (vsat_avg gt 0) & (ha gt 0) & (hb gt ha) & (hc gt hb) & (rest_avg gt 0)
+let ok = (vsat_avg gt 0) & (vsath_avg gt 0) & (ha gt 0) & (hb gt ha) & (hc gt hb) & (rest_avg gt 0)
 let busy = idle_max lt vsh
 let vmin_shift = vmin_avg - rest_avg
 set high = ( "$&high_s" "$&high_i" "$&hs_hold" "$&hi_hold" "$&vsat_avg" "$&ha" "$&hb" "$&hc" "$&ivpdb" "$&ok" "$&vmin_shift" "$&busy" )
-set vsat_op = "$&vsat_avg"
+* The second instance has its own mismatch draw, so the sine is centred on its own VSAT.
+set vsat_op = "$&vsath_avg"
 destroy
 
 * case low: 20 mV carrier, C-I = -9 dB; hysteresis sine around VSAT

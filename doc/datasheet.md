@@ -1,0 +1,228 @@
+# alarmsense interference detector
+
+SKY130 hard macro, I path of a 2.3 to 2.7 GHz direct-conversion receiver
+
+## 1. Design and function
+
+alarmsense sits at the I-path mixer output and compares the wanted carrier with the adjacent-channel
+interferer by signal distinction. The carrier path is a third-order elliptic gm-C low-pass followed by
+Amp_S, and the interference path is Amp_I alone. Each amplifier drives a full-wave peak detector, and a
+preamplifier with a Schmitt trigger compares the two held levels (CMP). The logic debounces CMP on a
+10 MHz clock and raises MODE_HI when C-I falls below -9 dB, which selects the mixer's high-linearity
+mode. Hysteresis is applied through Amp_I's gain (HYS).
+
+MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier
+reaches Amp_S (the idle flag), while Q_HI is high, and for 128 clocks after reset. With no carrier
+MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and
+TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.
+
+## 2. Pins
+
+The macro has the pins below. Amplitudes are peak differential, of the source's open-circuit voltage.
+
+| Pin | Direction | Function | Voltage range |
+|---|---|---|---|
+| INP, INN | input | I-path mixer output | 0.9 V common mode, up to 40 mV carrier without saturation flags |
+| TEST_INP, TEST_INN | input | tester input, taken by both paths while TM is high | as INP, INN |
+| CLK | input | 10 MHz clock | 0 to VDDD |
+| RST_N | input | asynchronous reset, active low | 0 to VDDD |
+| TM | input | test mode | 0 to VDDD |
+| Q_HI | input | Q-path decision, ORed into MODE_HI | 0 to VDDD |
+| MODE_HI | output | high selects the mixer's high-linearity mode | 0 to VDDD |
+| TEST_OUT[2:0] | output | SAT_I, SAT_S and CMP while TM is high, else 0 | 0 to VDDD |
+| VDDA, VDDD | supply | analog and logic supplies | 1.62 to 1.98 V |
+| VSS | supply | ground and substrate | 0 V |
+
+## 3. Operating conditions
+
+Every figure in this datasheet holds under the conditions below.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock | | 10 | | MHz |
+| Source impedance, differential | | 1 | | kOhm |
+| Source common mode | | 0.9 | | V |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## 4. Electrical characteristics
+
+The table below gives the least, typical and greatest figure over the three corners from the CI run (.ci/run) of a clean clone of commit 15ff53b on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml.
+The offset row is the 3-sigma range of 30 mismatch samples at tt, and ratio_mismatch the sigma of 30
+samples at tt, so both have no corner spread.
+
+| Parameter | Row | Minimum | Typical (tt) | Maximum | Limit | Unit |
+|---|---|---|---|---|---|---|
+| MODE_HI threshold, C-I with a 20 mV peak carrier, bisection to 0.25 dB, on the extracted core | threshold | -9.281 | -9.094 | -8.719 | at least -11, at most -7 | dB |
+| Decision offset referred to the peak-detector outputs, mean and 3 sigma of mismatch, extracted core | offset | -3.85 |  | 3.726 | at least -8, at most 8 | mV |
+| Carrier path (filter and Amp_S): gain at 5 MHz over gain at 20 MHz, schematic | rejection | 40.14 | 43.67 | 43.97 | at least 30 | dB |
+| MODE_HI settles, debounce included, after C-I steps -3 to -15 dB and back, 20 mV carrier | settling | 2.351 | 2.751 | 3.151 | at most 20 | us |
+| Supply power of the whole macro, analog and logic, with signals applied | power | 1.672 | 1.672 | 1.672 | at most 2.5 | mW |
+| Least phase margin over every feedback loop of the macro (each common-mode feedback loop) | stability | 53.49 | 53.49 | 54.7 | at least 45 | deg |
+| Self-biased current reference reaches 90% of its final current after the supply ramps, worst of fast and slow ramps | startup | 0 | 0 | 0.1976 | at most 10 | us |
+| Smallest carrier at which MODE_LO at -3 dB and MODE_HI at -15 dB are both correct | sensitivity | 2.985 | 3.626 | 3.705 | at most 2.5 | mV |
+| C-I between MODE_HI rising and falling, 20 mV carrier | hysteresis | 1.688 | 1.875 | 1.875 | at least 0.5, at most 3 | dB |
+| VSAT read as a PD-input amplitude, over the 250 mV level of the 20 mV carrier | vsat_margin | 3.634 | 3.896 | 3.896 | at least 3 | dB |
+| Hysteresis of each saturation comparator | sat_hysteresis | 19.15 | 23.09 | 27.29 | at least 10 | mV |
+| Amp_I gain at 20 MHz through the TEST pair with TSEL high, less the signal pair's | test_path | 0.01065 | 0.0114 | 0.01255 | at least -0.5, at most 0.5 | dB |
+| Amp_I gain step while HYS is high | hys_step | 1.348 | 1.392 | 1.415 | at least 1.2, at most 1.5 | dB |
+| 3 sigma of the gain ratio at most 1 dB: filter and Amp_S at 5 MHz over Amp_I at 20 MHz, sigma of 30 mismatch samples | ratio_mismatch | 0.1935 | 0.1935 | 0.1935 | at most 0.333 | dB |
+| Schmitt window referred to the peak-detector outputs, extracted core | window | 0.5341 | 0.5374 | 0.5775 | at most 1 | mV |
+
+## 5. Results at every corner
+
+The rows below come from the CI run (.ci/run) of a clean clone of commit 15ff53b on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml. The From column
+names the netlist. A row marked schematic, extracted core was simulated with the drawn core as
+extracted from its layout (capacitance only) and the other blocks as schematics with junction areas
+and estimated wire loads. signoff calls such a row met on the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+| threshold | at least -11, at most -7 | -9.094 | -8.719 | -9.281 | dB | schematic, extracted core | met on the schematic |
+| decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
+| rejection | at least 30 | 43.67 | 40.14 | 43.97 | dB | schematic, extracted core | met on the schematic |
+| settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.672 |  |  | mW | schematic, extracted core | met on the schematic |
+| function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
+| function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| stability | at least 45 | 53.49 | 54.7 | 54.11 | deg | schematic | met on the schematic |
+| startup | at most 10 | 0 | 0.1976 | 0 | us | schematic | met on the schematic |
+| sensitivity | at most 2.5 | 3.626 | 2.985 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
+| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
+| saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| vsat_margin | at least 3 | 3.896 | 3.634 | 3.718 | dB | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.09 | 19.15 | 27.29 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.0114 | 0.01065 | 0.01255 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.415 | 1.348 | dB | schematic | met on the schematic |
+| ratio_mismatch | at most 0.333 | 0.1935 |  |  | dB | schematic | met on the schematic |
+
+The core's own row, on its extracted netlist alone, is below.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+| window | at most 1 | 0.5374 | 0.5775 | 0.5341 | mV | extracted core | met |
+
+![Carrier path response](filter_response.png)
+
+The filter's response and that of the whole carrier path are plotted above from doc/data/filter_response.csv.
+
+## 6. Mismatch and crossings
+
+The figures below are from the schematic, made by `make mismatch SEED=7` at commit 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst). The threshold over its samples is below.
+
+| Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |
+|---|---|---|---|---|---|---|---|
+| threshold at tt | rise_db | 10 of 10 | -9.08 | 0.21 | -9.69 | -8.46 | yes |
+| threshold at tt | fall_db | 10 of 10 | -7.20 | 0.21 | -7.82 | -6.58 | no limit |
+
+The decisions at low carrier levels over mismatch samples are below.
+
+| Set | Samples | lo_ok right | hi_ok right | Both right | Runs failed |
+|---|---|---|---|---|---|
+| step at tt, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
+| step at ff_hot, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
+| step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
+
+The crossings widen the corners as below. Written by tools/corners.py (make corners) on 2026-12-22 from commit 42f5c66, read again from its logs.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | res typical, cap typical |
+| ss_cold | ss | 1.62 V | -40 C | res high, cap high |
+| ff_hot | ff | 1.98 V | 85 C | res low, cap low |
+| ss_cold_rclow | ss | 1.62 V | -40 C | res low, cap low |
+| ff_hot_lowv | ff | 1.62 V | 85 C | res high, cap high |
+| tt_rchigh | tt | 1.8 V | 27 C | res high, cap high |
+| tt_rclow | tt | 1.8 V | 27 C | res low, cap low |
+| tt_cold_rclow | tt | 1.8 V | -40 C | res low, cap low |
+
+The threshold and the rejection at each corner and crossing are below.
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_rclow | ff_hot_lowv | tt_rchigh | tt_rclow | tt_cold_rclow |
+|---|---|---|---|---|---|---|---|---|
+| rise_db | -9.0938 | -8.7188 | -9.2812 | -9.2812 | -8.3438 | -8.7188 | -9.2812 | -8.7188 |
+| rejection_db | 43.674 | 40.139 | 43.966 | 41.403 | 39.203 | 40.166 | 42.513 | 34.761 |
+
+![Threshold over corners and mismatch](threshold.png)
+
+## 7. Test sequence
+
+The production test runs with TM high on the whole channel. Written by tools/tester.py on 2026-12-22 from commit a6a31f8, from the run it started. A tone is applied only after
+a wait of 8 us from the TM rise, because each TM edge moves CMP and MODE_HI for up to the times below.
+
+| Corner | TSEL after TM (ns) | CMP rise (us) | MODE_HI rise (us) | CMP fall (us) | MODE_HI fall (us) | Wait (us) | Sequence wait (us) | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 251 | 5.37 | 6.05 | 5.37 | 6.05 | 6.05 | 8 | PASS |
+| ss_cold | 252 | 5.79 | 6.45 | 5.78 | 6.45 | 6.45 | 8 | PASS |
+| ff_hot | 251 | 4.90 | 5.55 | 4.90 | 5.55 | 5.55 | 8 | PASS |
+
+The single-tone steps gave the results below.
+
+| Step | Corner | MODE_HI | TEST_OUT (SAT_I SAT_S CMP) | Bits compared | Result |
+|---|---|---|---|---|---|
+| lo (5 MHz) | tt | 0 | 0 0 0 | 168, 0 wrong | PASS |
+| lo (5 MHz) | ss_cold | 0 | 0 0 0 | 168, 0 wrong | PASS |
+| lo (5 MHz) | ff_hot | 0 | 0 0 0 | 168, 0 wrong | PASS |
+| hi (20 MHz) | tt | 1 | 0 0 1 | 168, 0 wrong | PASS |
+| hi (20 MHz) | ss_cold | 1 | 0 0 1 | 168, 0 wrong | PASS |
+| hi (20 MHz) | ff_hot | 1 | 0 0 1 | 168, 0 wrong | PASS |
+
+The carrier sweep, each level released from MODE_HI set by a 20 MHz tone, gave the results below.
+
+| Corner | 2.5 mV | 3 mV | 3.5 mV | 4 mV | 4.5 mV | 5 mV | 7 mV | 10 mV | Sets | Sensitivity (mV) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | held | held | held | held | released | released | released | released | 8 of 8 | 4.5 | PASS |
+| ss_cold | held | held | released | released | released | released | released | released | 8 of 8 | 3.5 | PASS |
+| ff_hot | held | held | held | held | released | released | released | released | 8 of 8 | 4.5 | PASS |
+
+## 8. Decision map
+
+The decision map is the Verilog-A model's MODE_HI over carrier level and C-I (decision map of model/alarmsense.va, written by tools/decision_map.py; fit from `signoff sim signoff/alarmsense.toml model --corner tt` at corner tt, commit a062f6d, schematic with the extracted core; mode_hi is the model's MODE_HI after 16 us of both tones from rest with HYS low). For each carrier level the table gives the highest C-I with MODE_HI and the lowest with MODE_LO.
+
+| Carrier (mV) | Highest C-I with MODE_HI (dB) | Lowest C-I with MODE_LO (dB) | One boundary |
+|---|---|---|---|
+| 1 | 0 |  | yes |
+| 1.5 | 0 |  | yes |
+| 2 | 0 |  | yes |
+| 3 | 0 |  | yes |
+| 4 | -10 | -9 | yes |
+| 5 | -10 | -9 | yes |
+| 7 | -10 | -9 | yes |
+| 10 | -10 | -9 | yes |
+| 14 | -9 | -8 | yes |
+| 20 | -9 | -8 | yes |
+| 28 | -9 | -8 | yes |
+| 40 | 0 |  | yes |
+
+![Decision map](decision_map.png)
+
+## 9. Step response
+
+The held levels HOLD_S and HOLD_I and MODE_HI through C-I steps of -3, -15 and -3 dB with a 20 mV carrier
+at tt are plotted below from doc/data/step_levels.csv.
+
+![Held levels through C-I steps](step_levels.png)
+
+## 10. Layout
+
+The drawn core holds the hold-capacitor array with dummy columns, the follower quad, the two bleed stacks
+and the preamplifier's pairs in ABBA groups with dummies.
+
+![as_core layout](core_layout.png)
+
+## 11. Known limits
+
+The limits below are known and are not met or not built.
+
+- Sensitivity (stretch row, at most 2.5 mV) is missed at 2.99 to 3.70 mV over the corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).
+- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its sensitivity reads up to one step above the sensitivity row (section 7).
+- After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.
+- Power is given at tt alone.
+- 6 rows of the model and the logic were not measured in that run: Verilog-A model against transistors on the threshold, |model - transistors|; The threshold row read from the model fitted to this corner's block runs; Self-checking bench of the mode-selection logic around the channel's model: mismatches; Reset test in Icarus: outputs unknown (x or z) after reset; The logic through the kit's stock OpenROAD flow: routing violations; Worst setup or hold slack at the slow and fast corners with a 5% derate.
