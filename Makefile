@@ -77,7 +77,7 @@ signoff: all core-layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-check: test signoff
+check: test datasheet signoff
 
 # ---- corners and crossings, outside CI ---------------------------------------------
 corners: all

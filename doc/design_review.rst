@@ -130,8 +130,8 @@ The first cut was run at the held levels, at no signal, in test mode and at cros
 plan for the corners, the drawn core, the model and the logic was read again by a reviewer who had
 only the specification, the plan, the kit notes and the project. The table below lists the
 findings that the corner, mismatch and layout work answers, with the run or row that covers each.
-T1, L1, P2, P8 and P9 belong to the model, the logic and the datasheet, which are listed in
-signoff/pending.
+T1, L1, P2, P8 and P9 belong to the model, the logic, the tester and the datasheet, and are in
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -202,9 +202,9 @@ signoff/pending.
      - Holding the last decision with no usable carrier keeps MODE_LO under a lone 20 MHz
        tone.
      - serious
-     - MODE_HI with no usable input (F1). The tester's use of TEST_OUT belongs to the tester
-       sequence.
-     - idle row (the lone 20 MHz stretch); tester bench pending.
+     - MODE_HI with no usable input (F1). The tester judges each sweep level on TEST_OUT's
+       CMP bit as well as on MODE_HI.
+     - idle row (the lone 20 MHz stretch); doc/tester.md (make tester STEP=all).
    * - P4
      - The corner work was estimated at 3.6 to 3.9 h of runs.
      - serious
@@ -236,3 +236,83 @@ signoff/pending.
      - Each figure is labelled by the netlist that made it. bench/stab_core.sp includes the
        schematic of as_preamp, so pm_core stays a schematic figure.
      - the README's results table.
+
+3. Third round
+==============
+
+The findings below were answered while the model, the logic's benches and flow, the tester
+sequence and the datasheet were built. T1, L1, P2, P8 and P9 come from the second reading of the
+plan. M1 to M4 were met in this work, each in a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the same tones on both inputs at -3 dB, each TM edge moved CMP and MODE_HI for
+       6.05 us at tt, 6.45 us at ss_cold and 5.55 us at ff_hot (tester_tm bench). The pair
+       that is switched on waits about 150 ns for its tail reference, so Amp_I's output
+       common mode steps to 1.68 V and the detector holds it.
+     - minor
+     - A weaker TSEL buffer and the removal of the reference's pull-up changed nothing. A
+       tail reference that always runs halves the wait but costs about 0.16 mW in normal
+       operation, so it was not adopted for a wait met only in test mode. The tester waits
+       8 us after raising TM (notes/tester-tm-edge-kick.md).
+     - doc/tester.md (make tester STEP=all), which measures the wait at each corner.
+   * - L1
+     - RST_N drove every asynchronous reset directly, so its release could meet a clock edge
+       and leave flops in different states.
+     - serious
+     - RST_N clears the logic at once and is released through a two-flop synchroniser whose
+       output resets the rest.
+     - logic_bench and logic_reset (reset mid-run, released 0.1 ns before and after a rising
+       edge, the release latency checked every clock); flow_slack (recovery and removal at
+       slow and fast).
+   * - P2
+     - A model fitted from an Amp_S run with its own nu never sees a slip in the channel, and
+       a half-length load moves the threshold out of the search.
+     - serious
+     - The model bench instantiates as_channel and probes inside it, so every block run uses
+       the parameters as instantiated. The model fault gives Amp_S 365 load units (30 %
+       short). The threshold lands at -6.1 dB, not the -4.9 dB estimated, because Amp_S's
+       bandwidth rises as its load shrinks.
+     - tests/faults/amp_s_load_short.patch, which must fail threshold_model.
+   * - P8
+     - Two bisections that stop at 0.25 dB could read agreement_db 0.25 dB high.
+     - minor
+     - The model and the transistors are both bisected to 1/32 dB, the transistors within
+       1 dB of the model's value (threshold_ctl with its bracket as parameters).
+     - model_agreement row.
+   * - P9
+     - make datasheet read tables in build/, which a fresh clone lacks.
+     - minor
+     - tools/datasheet.py reads only committed tables (doc/signoff/, doc/tester.md,
+       doc/corners.md, doc/mismatch.md, doc/decision_map.csv, doc/data/), each naming its
+       run, and fails on a missing or garbled one.
+     - make datasheet, which make check runs in CI; tests/test_datasheet.py.
+   * - M1
+     - With CMP already high when the 128-clock hold-off ends, MODE_HI dropped for 0.4 us
+       while the debounce took the new value, so a static input gave a MODE_HI pulse.
+     - minor
+     - MODE_HI is held 4 clocks past the hold-off, while DEC is released after 128
+       (notes/logic-holdoff-release-pulse.md).
+     - logic_bench (the hold-off cases).
+   * - M2
+     - Over mismatch, 4 of 10 samples of the satdet bench printed no figures: the hysteresis
+       sine was centred on the main instance's VSAT, not on that of the second instance
+       whose comparator it drives.
+     - minor
+     - The sine is centred on the second instance's own VSAT.
+     - make mismatch SETS=rows_satdet_tt (doc/mismatch.md, section 4).
+   * - M3
+     - Over 10 mismatch samples at tt, vsat_margin has a sigma of 0.85 dB, and 3 samples lie
+       under 3 dB (least 2.36 dB), while every corner meets it on the nominal circuit.
+     - minor
+     - None yet. saturation_quiet held in all 6 whole-channel samples run, so no sample
+       raised a false flag at a 20 mV carrier. The row stands in signoff/pending.
+     - make mismatch SETS=rows_satdet_tt (doc/mismatch.md, section 4).

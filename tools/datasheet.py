@@ -225,7 +225,8 @@ def build(root):
     tester_single = tables_in(section(tester_path, "Single tones"), tester_path, "Single tones")
     tester_sweep = tables_in(section(tester_path, "Carrier sweep"), tester_path, "Carrier sweep")
     mismatch_path = root / "doc/mismatch.md"
-    mismatch_run = first_line(mismatch_path, "The figures below are from")
+    mismatch_sets = tables_in(section(mismatch_path, "Sets"), mismatch_path, "Sets")
+    mismatch_rows = tables_in(section(mismatch_path, "Every other row at tt"), mismatch_path, "Every other row at tt")
     mismatch_threshold = tables_in(section(mismatch_path, "Threshold"), mismatch_path, "Threshold")
     mismatch_decisions = tables_in(section(mismatch_path, "Decisions at low carrier levels"), mismatch_path,
                                    "Decisions at low carrier levels")
@@ -259,16 +260,16 @@ def build(root):
            "mode. Hysteresis is applied through Amp_I's gain (HYS).",
            "",
            "MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier",
-           "reaches Amp_S (the idle flag), while Q_HI is high, and for 128 clocks after reset. With no carrier",
+           "reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier",
            "MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and",
            "TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.", "",
            "## 2. Pins", "",
            "The macro has the pins below. Amplitudes are peak differential, of the source's open-circuit voltage.", "",
            "| Pin | Direction | Function | Voltage range |", "|---|---|---|---|",
-           "| INP, INN | input | I-path mixer output | 0.9 V common mode, up to 40 mV carrier without saturation flags |",
+           "| INP, INN | input | I-path mixer output | 0.9 V common mode; the C-I decision holds for carriers of 4 to 28 mV (section 8) |",
            "| TEST_INP, TEST_INN | input | tester input, taken by both paths while TM is high | as INP, INN |",
            "| CLK | input | 10 MHz clock | 0 to VDDD |",
-           "| RST_N | input | asynchronous reset, active low | 0 to VDDD |",
+           "| RST_N | input | reset, active low, asserted at once and released through a two-flop synchroniser | 0 to VDDD |",
            "| TM | input | test mode | 0 to VDDD |",
            "| Q_HI | input | Q-path decision, ORed into MODE_HI | 0 to VDDD |",
            "| MODE_HI | output | high selects the mixer's high-linearity mode | 0 to VDDD |",
@@ -303,10 +304,15 @@ def build(root):
             "The filter's response and that of the whole carrier path are plotted above from doc/data/filter_response.csv.",
             "",
             "## 6. Mismatch and crossings", "",
-            f"{mismatch_run} The threshold over its samples is below.", ""]
+            "The mismatch sets below were run on the schematic with the extracted core (make mismatch, "
+            "tools/mismatch.py), each sample with its own mismatch draw.", ""]
+    out += mismatch_sets
+    out += ["", "The threshold over its samples is below.", ""]
     out += mismatch_threshold
     out += ["", "The decisions at low carrier levels over mismatch samples are below.", ""]
     out += mismatch_decisions
+    out += ["", "Every other row at tt over its samples is below. Met counts the samples that meet the row's limit.", ""]
+    out += mismatch_rows
     out += ["", f"The crossings widen the corners as below. {corners_run}", ""]
     out += corners_list
     out += ["", "The threshold and the rejection at each corner and crossing are below.", "",

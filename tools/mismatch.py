@@ -217,12 +217,13 @@ def inside(figure):
 def table(sets, summaries, failures, stamps):
     lines = ["# Mismatch samples of the channel", "",
              "The figures below are from the schematic with the extracted core. Each sample is one",
-             "ngspice run with its own mismatch draw, and the nominal run of each set is not counted.",
+             "ngspice run with its own mismatch draw, and the nominal run of each set is not counted.", "",
+             "## 1. Sets", "",
              "The sets were made by the commands below.", "",
              "| Set | Samples | Command | Commit |", "|---|---|---|---|"]
     lines += [f"| {item.label()} | {item.samples} | `{stamps[item.name][0]}` | {stamps[item.name][1]} |" for item in sets]
     lines += ["",
-             "## 1. Threshold", "",
+             "## 2. Threshold", "",
              "The threshold bench gave the figures below over its samples (dB of C-I). The limit of",
              "-11 to -7 dB holds the rising threshold; the falling one is the release after MODE_HI.", "",
              "| Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |",
@@ -239,7 +240,7 @@ def table(sets, summaries, failures, stamps):
             lines.append(f"| {item.label()} | {name} | {summary['runs'] - summary['failed']} of {summary['runs']} | "
                          f"{figure['mean']:.2f} | {figure['sigma']:.2f} | {figure['mean'] - figure['three_sigma']:.2f} | "
                          f"{figure['mean'] + figure['three_sigma']:.2f} | {inside(figure)} |")
-    lines += ["", "## 2. Decisions at low carrier levels", "",
+    lines += ["", "## 3. Decisions at low carrier levels", "",
               "Each step-bench sample steps C-I through -3, -15 and -3 dB. The table counts the samples",
               "whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15 dB).", "",
               "| Set | Samples | lo_ok right | hi_ok right | Both right | Runs failed |",
@@ -253,7 +254,7 @@ def table(sets, summaries, failures, stamps):
             continue
         lines.append(f"| {item.label()} | {summary['runs']} | {summary['lo_ok']} | {summary['hi_ok']} | "
                      f"{summary['both']} | {summary['failed']} |")
-    lines += ["", "## 3. Every other row at tt", "",
+    lines += ["", "## 4. Every other row at tt", "",
               "The benches of the other rows gave the figures below over their samples. Met counts the",
               "samples whose figure meets the row's limit.", "",
               "| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |",
@@ -270,7 +271,7 @@ def table(sets, summaries, failures, stamps):
             lines.append(f"| {name} | {item.bench}.{row['figure']} | {row['limit']} | {read} of {summary['runs']} | "
                          f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
                          f"{row['met']} of {read} |")
-    lines += ["", "## 4. Failures", ""]
+    lines += ["", "## 5. Failures", ""]
     if failures:
         lines.append("The samples below failed or decided wrongly.")
         lines += ["", "| Set | Sample | Failure |", "|---|---|---|"]

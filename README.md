@@ -34,7 +34,7 @@ voltage.
 | INP, INN | input | I-path mixer output, 1 kOhm differential source at 0.9 V common mode |
 | TEST_INP, TEST_INN | input | tester input, taken by both paths while TM is high |
 | CLK | input | 10 MHz clock |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | reset, active low, asserted at once and released through a two-flop synchroniser |
 | TM | input | test mode |
 | Q_HI | input | Q-path decision, ORed into MODE_HI |
 | MODE_HI | output | high selects the mixer's high-linearity mode |
@@ -136,16 +136,21 @@ The commands below do all the set-up on a fresh clone.
 | Command | What it does |
 |---|---|
 | `make typ` | builds the logic for the benches and runs the whole channel at the typical corner, with a 5 MHz carrier and a 20 MHz interferer stepping C-I through -3, -15 and -3 dB |
-| `make check` | runs the measurement tests, draws the core, then `signoff run signoff/alarmsense.toml` over every corner and `signoff run signoff/core.toml` |
+| `make check` | runs the tests, writes the datasheet, draws the core, then `signoff run signoff/alarmsense.toml` over every corner and `signoff run signoff/core.toml` |
 | `make core` | draws as_core (layout/core.tcl in Magic), extracts it, runs signoff/core.toml and the offset and threshold benches on the extracted core |
 | `make corners` | every sign-off bench but sensitivity and power at the three corners and five crossings (signoff/crossings.toml), into doc/corners.md |
-| `make mismatch SEED=7` | fixed-seed mismatch samples of the whole channel, into doc/mismatch.md |
+| `make mismatch SEED=7` | fixed-seed mismatch samples of the whole channel and of every other row at tt, into doc/mismatch.md; `SETS="..."` runs some sets alone |
+| `make model` | fits model/alarmsense.va from block runs of the channel at tt, bisects the threshold on the model and on the transistors to 1/32 dB, and writes the decision map doc/decision_map.csv and .png |
+| `make tester STEP=all` | the production test sequence on transistors with TM high (STEP is tm, lo, hi, sweep or all; `CORNERS=tt,ss_cold,ff_hot`), into doc/tester.md |
+| `make logic`, `make flow` | the logic's Icarus testbench and its OpenROAD flow, as sign-off runs them |
+| `make datasheet` | doc/datasheet.md from the committed tables |
+| `make signoff-tables RUN="..."` | copies the last sign-off run's results tables into doc/signoff/, with the run that made them |
+| `make plot-data`, `make plots` | the plot tables in doc/data/ (ngspice) and the PNG plots (matplotlib) |
 
-`make model`, `make tester` and `make datasheet` are not built yet. They stop with an error that
-says so, and each is listed in signoff/pending. `make corners` and `make mismatch` run outside
+`make corners`, `make mismatch`, `make model`, `make tester` and `make plot-data` run outside
 CI. On an 8-core machine shared with the other runs, make corners took 89 minutes and make
-mismatch about 110 minutes. `tools/corners.py --no-run` and `tools/mismatch.py --no-run` write
-their tables again from the last run's logs.
+mismatch about 110 minutes. `tools/corners.py --no-run`, `tools/mismatch.py --no-run` and
+`tools/tester.py --no-run` write their tables again from the last run's logs.
 
 The tools below must be on PATH. They come with the chip machine image, and `.ci/run` checks
 for each of them and stops if one is missing.
@@ -156,9 +161,12 @@ for each of them and stops if one is missing.
 | ngspice 45 with d_cosim and Icarus's libvvp | every bench |
 | Icarus Verilog 13 | the logic in the benches |
 | Yosys with read_slang | the logic as kit cells for the power bench |
+| OpenVAF | the Verilog-A model, compiled to OSDI by the model bench |
+| OpenROAD and OpenROAD-flow-scripts at $FLOW_HOME (sky130hd) | the logic's flow |
 | Magic, Netgen and KLayout | the core's layout, its DRC, LVS and extraction |
 | SKY130 (sky130A) under $PDK_ROOT | device models, standard cells and Magic's device generators |
-| Python 3 with pytest | measurements and their tests |
+| Python 3 with pytest and NumPy | measurements, the model's fit and their tests |
+| matplotlib | the PNG plots only (`make plots`, `make model`); not used by CI |
 
 `signoff run` ends in SIGNOFF OPEN while rows stand in signoff/pending; nothing here is signed
 off until it ends in SIGNOFF PASS.
@@ -190,12 +198,20 @@ source.
 | amp_ac | both amplifiers, .ac | test_path_error_db, amp_i_hys_step_db, r_hys_ohm, r_tsel_ohm |
 | satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv, vmin_above_rest_mv |
 | ratio | .ac of the filter and Amp_S at 5 MHz over Amp_I at 20 MHz, each loaded by its detector | ratio_db, lpf_gain_db, amp_s_gain_db, amp_i_gain_db |
+| model | command at tt; block runs of as_channel probed inside it (filter .ac, amplifier and detector steps, the comparator's offset and window) fit model/alarmsense.va; the threshold bisected on the model, then on the transistors within 1 dB of it, both to 1/32 dB | threshold_db, transistor_db, agreement_db |
+| logic | command run once; the Icarus testbench of rtl/as_logic.sv around a real-valued channel model (bench/logic_channel.sv), checked every clock against a reference cycle model, and a reset test | failures, unknown_outputs |
+| flow | command run once; as_logic through the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA with a 5 % derate | route_violations, worst_slack_ns |
 
 signoff/core.toml runs the offset bench on the extracted core alone, for the window row.
 
-The planted faults are tests/faults/lpf_bridge_crossed.patch, which must fail the rejection row,
-and tests/faults/core_load_link.patch, a slip in the layout script whose fault entry draws the
-layout again and which must fail the offset row.
+The planted faults are below. Each is a [[fault]] of signoff/alarmsense.toml.
+
+| Patch | Slip | Row it must fail |
+|---|---|---|
+| tests/faults/lpf_bridge_crossed.patch | the filter's bridging capacitors cross-wired | rejection |
+| tests/faults/core_load_link.patch | a metal link across two segments of a preamplifier load in the layout script; the fault draws the layout again | offset |
+| tests/faults/amp_s_load_short.patch | Amp_S's load string 30 % short (365 units), which the model takes from the channel | threshold_model |
+| tests/faults/logic_debounce_short.patch | the comparator debounce ends one sample early | logic_bench |
 
 ## 6. Layout of the repository
 
@@ -205,11 +221,13 @@ The repository holds the folders below.
 |---|---|
 | ip/ | one SPICE subcircuit per block; as_channel.spice is the analog top, alarmsense.spice the macro |
 | rtl/ | as_logic.sv, the mode logic |
-| bench/ | ngspice decks, the shared fixture of the channel benches, and the search controllers of the threshold and sensitivity benches |
+| model/ | alarmsense.va, the Verilog-A model of the channel |
+| flow/ | the OpenROAD flow's design configuration, constraints and sign-off timing script |
+| bench/ | ngspice decks, the shared fixtures of the channel and tester benches, the search controllers, and the logic's testbench with its channel model |
 | measure/ | Python that reads the decks' output and prints figures |
 | layout/ | core.tcl, which draws as_core with Magic's sky130 device generators, and plot.py, which made doc/core_layout.png |
 | tests/ | tests of measure/ and tools/, their cases, and planted faults |
 | signoff/ | the configurations of the channel, the core and the crossings, the locked limits and the pending list |
-| doc/ | the design review, the corner and mismatch tables, and the layout plot |
+| doc/ | the datasheet, the design review, the model, the corner, mismatch and tester tables, the decision map, the committed sign-off tables, plot data and plots |
 | notes/ | one note per design failure, with its cause and fix |
-| tools/ | the converter from the synthesised logic to SPICE, the results table, and the corner and mismatch runs |
+| tools/ | the converter from the synthesised logic to SPICE, the results table, the corner, mismatch and tester runs, the logic bench and flow scripts, the decision map, the datasheet and plots |

@@ -12,7 +12,7 @@ preamplifier with a Schmitt trigger compares the two held levels (CMP). The logi
 mode. Hysteresis is applied through Amp_I's gain (HYS).
 
 MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier
-reaches Amp_S (the idle flag), while Q_HI is high, and for 128 clocks after reset. With no carrier
+reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier
 MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and
 TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.
 
@@ -22,10 +22,10 @@ The macro has the pins below. Amplitudes are peak differential, of the source's 
 
 | Pin | Direction | Function | Voltage range |
 |---|---|---|---|
-| INP, INN | input | I-path mixer output | 0.9 V common mode, up to 40 mV carrier without saturation flags |
+| INP, INN | input | I-path mixer output | 0.9 V common mode; the C-I decision holds for carriers of 4 to 28 mV (section 8) |
 | TEST_INP, TEST_INN | input | tester input, taken by both paths while TM is high | as INP, INN |
 | CLK | input | 10 MHz clock | 0 to VDDD |
-| RST_N | input | asynchronous reset, active low | 0 to VDDD |
+| RST_N | input | reset, active low, asserted at once and released through a two-flop synchroniser | 0 to VDDD |
 | TM | input | test mode | 0 to VDDD |
 | Q_HI | input | Q-path decision, ORed into MODE_HI | 0 to VDDD |
 | MODE_HI | output | high selects the mixer's high-linearity mode | 0 to VDDD |
@@ -115,7 +115,25 @@ The filter's response and that of the whole carrier path are plotted above from 
 
 ## 6. Mismatch and crossings
 
-The figures below are from the schematic, made by `make mismatch SEED=7` at commit 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst). The threshold over its samples is below.
+The mismatch sets below were run on the schematic with the extracted core (make mismatch, tools/mismatch.py), each sample with its own mismatch draw.
+
+| Set | Samples | Command | Commit |
+|---|---|---|---|
+| threshold at tt | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 20 mV carrier | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| saturation at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| idle at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| power at tt | 4 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| rejection at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| stability at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| startup at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| amp_ac at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| satdet at tt | 10 | `make mismatch SEED=7 SETS='rows_satdet_tt'` | 2780a79-dirty |
+
+The threshold over its samples is below.
 
 | Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |
 |---|---|---|---|---|---|---|---|
@@ -129,6 +147,25 @@ The decisions at low carrier levels over mismatch samples are below.
 | step at tt, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at ff_hot, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
+
+Every other row at tt over its samples is below. Met counts the samples that meet the row's limit.
+
+| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |
+|---|---|---|---|---|---|---|---|---|
+| settling | step.settle_us | at most 20 | 6 of 6 | 2.701 | 0.0837 | 2.651 | 2.851 | 6 of 6 |
+| function_typ | step.correct | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| function | step.correct | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| saturation_flags | saturation.flags_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| saturation_quiet | saturation.quiet_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| idle | idle.idle_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| power | power.total_mw | at most 2.5 | 4 of 4 | 1.678 | 0.0548 | 1.605 | 1.737 | 4 of 4 |
+| rejection | rejection.rejection_db | at least 30 | 10 of 10 | 43.81 | 0.761 | 42.88 | 45.45 | 10 of 10 |
+| stability | stability.pm_min_deg | at least 45 | 10 of 10 | 53.41 | 1.84 | 51.37 | 56.8 | 10 of 10 |
+| startup | startup.time_us | at most 10 | 10 of 10 | 0 | 0 | 0 | 0 | 10 of 10 |
+| test_path | amp_ac.test_path_error_db | at least -0.5, at most 0.5 | 10 of 10 | 0.01561 | 0.103 | -0.1483 | 0.1284 | 10 of 10 |
+| hys_step | amp_ac.amp_i_hys_step_db | at least 1.2, at most 1.5 | 10 of 10 | 1.401 | 0.0158 | 1.384 | 1.432 | 10 of 10 |
+| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.592 | 0.849 | 2.362 | 4.678 | 7 of 10 |
+| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.59 | 0.912 | 22.38 | 24.77 | 10 of 10 |
 
 The crossings widen the corners as below. Written by tools/corners.py (make corners) on 2026-12-22 from commit 42f5c66, read again from its logs.
 

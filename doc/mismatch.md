@@ -1,10 +1,29 @@
 # Mismatch samples of the channel
 
-The figures below are from the schematic, made by `make mismatch SEED=7` at commit 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst).
-Each sample is one ngspice run of the whole channel with its own mismatch draw, and the
-nominal run of each set is not counted.
+The figures below are from the schematic with the extracted core. Each sample is one
+ngspice run with its own mismatch draw, and the nominal run of each set is not counted.
 
-## 1. Threshold
+## 1. Sets
+
+The sets were made by the commands below.
+
+| Set | Samples | Command | Commit |
+|---|---|---|---|
+| threshold at tt | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| step at tt, 20 mV carrier | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| saturation at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| idle at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| power at tt | 4 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| rejection at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| stability at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| startup at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| amp_ac at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
+| satdet at tt | 10 | `make mismatch SEED=7 SETS='rows_satdet_tt'` | 2780a79-dirty |
+
+## 2. Threshold
 
 The threshold bench gave the figures below over its samples (dB of C-I). The limit of
 -11 to -7 dB holds the rising threshold; the falling one is the release after MODE_HI.
@@ -14,7 +33,7 @@ The threshold bench gave the figures below over its samples (dB of C-I). The lim
 | threshold at tt | rise_db | 10 of 10 | -9.08 | 0.21 | -9.69 | -8.46 | yes |
 | threshold at tt | fall_db | 10 of 10 | -7.20 | 0.21 | -7.82 | -6.58 | no limit |
 
-## 2. Decisions at low carrier levels
+## 3. Decisions at low carrier levels
 
 Each step-bench sample steps C-I through -3, -15 and -3 dB. The table counts the samples
 whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15 dB).
@@ -25,7 +44,29 @@ whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15
 | step at ff_hot, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
 
-## 3. Failures
+## 4. Every other row at tt
+
+The benches of the other rows gave the figures below over their samples. Met counts the
+samples whose figure meets the row's limit.
+
+| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |
+|---|---|---|---|---|---|---|---|---|
+| settling | step.settle_us | at most 20 | 6 of 6 | 2.701 | 0.0837 | 2.651 | 2.851 | 6 of 6 |
+| function_typ | step.correct | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| function | step.correct | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| saturation_flags | saturation.flags_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| saturation_quiet | saturation.quiet_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| idle | idle.idle_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| power | power.total_mw | at most 2.5 | 4 of 4 | 1.678 | 0.0548 | 1.605 | 1.737 | 4 of 4 |
+| rejection | rejection.rejection_db | at least 30 | 10 of 10 | 43.81 | 0.761 | 42.88 | 45.45 | 10 of 10 |
+| stability | stability.pm_min_deg | at least 45 | 10 of 10 | 53.41 | 1.84 | 51.37 | 56.8 | 10 of 10 |
+| startup | startup.time_us | at most 10 | 10 of 10 | 0 | 0 | 0 | 0 | 10 of 10 |
+| test_path | amp_ac.test_path_error_db | at least -0.5, at most 0.5 | 10 of 10 | 0.01561 | 0.103 | -0.1483 | 0.1284 | 10 of 10 |
+| hys_step | amp_ac.amp_i_hys_step_db | at least 1.2, at most 1.5 | 10 of 10 | 1.401 | 0.0158 | 1.384 | 1.432 | 10 of 10 |
+| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.592 | 0.849 | 2.362 | 4.678 | 7 of 10 |
+| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.59 | 0.912 | 22.38 | 24.77 | 10 of 10 |
+
+## 5. Failures
 
 The samples below failed or decided wrongly.
 
@@ -39,3 +80,6 @@ The samples below failed or decided wrongly.
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70008 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70009 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70010 | wrong decision: lo_ok |
+| rows_satdet_tt | tt_sample_70002 | misses vsat_margin |
+| rows_satdet_tt | tt_sample_70008 | misses vsat_margin |
+| rows_satdet_tt | tt_sample_70010 | misses vsat_margin |
