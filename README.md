@@ -44,11 +44,11 @@ voltage.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6505532
+The figures below come from one run of `.ci/run` on a clean clone of commit ce44761
 (`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-22). That
-run ended in SIGNOFF OPEN for the channel, with every built row met and the six rows of the model
-and the logic open in signoff/pending, and in SIGNOFF PASS for the core. It took 1583 s on 8
-cores and 146 CPU minutes, while other runs shared the machine. The table gives each row's worst
+run ended in SIGNOFF PASS for the channel, with every binding row met and all four planted faults
+caught, and in SIGNOFF PASS for the core. It took 1382 s on 8 cores and 131.6 CPU minutes. The
+sensitivity stretch row is printed as missed and gates nothing. The table gives each row's worst
 figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
 spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, and
 ratio_mismatch the sigma of 30 samples at tt.
@@ -68,17 +68,23 @@ common-mode loop in the schematic of as_preamp, so its figure is schematic.
 | rejection | at least 30 | 43.67 | 40.14 | 43.97 | dB | schematic, extracted core | met on the schematic |
 | settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
 | power | at most 2.5 | 1.672 |  |  | mW | schematic, extracted core | met on the schematic |
+| model_agreement |  | 0.1562 |  |  | dB | schematic, extracted core |  |
+| threshold_model | at least -11, at most -7 | -8.891 |  |  | dB | schematic, extracted core | met on the schematic |
 | function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | stability | at least 45 | 53.49 | 54.7 | 54.11 | deg | schematic | met on the schematic |
 | startup | at most 10 | 0 | 0.1976 | 0 | us | schematic | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  |  | configured | met |
+| logic_reset | at most 0 | 0 |  |  |  | configured | met |
+| flow_routed | at most 0 | 0 |  |  |  | configured | met |
+| flow_slack | at least 0 | 0.213 |  |  | ns | configured | met |
 | sensitivity | at most 2.5 | 3.626 | 2.985 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
 | hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
 | saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | vsat_margin | at least 3 | 3.896 | 3.634 | 3.718 | dB | schematic | met on the schematic |
-| sat_hysteresis | at least 10 | 23.09 | 19.15 | 27.29 | mV | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.06 | 18.81 | 27.37 | mV | schematic | met on the schematic |
 | test_path | at least -0.5, at most 0.5 | 0.0114 | 0.01065 | 0.01255 | dB | schematic | met on the schematic |
 | hys_step | at least 1.2, at most 1.5 | 1.392 | 1.415 | 1.348 | dB | schematic | met on the schematic |
 | ratio_mismatch | at most 0.333 | 0.1935 |  |  | dB | schematic | met on the schematic |
@@ -175,7 +181,8 @@ CI runs `.ci/run`, which installs pytest, checks for the tools above, runs `make
 empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone of commit
 15ff53b on an otherwise idle 8-core machine it took 1092 s and 132 CPU minutes, and ended in
 SIGNOFF OPEN for the channel (the six rows of the model and the logic) and SIGNOFF PASS for the
-core. On a 2-core machine the same CPU time comes to about 70 minutes.
+core. On a clean clone of commit ce44761, with the model, logic and flow benches and four faults,
+it took 1382 s and 131.6 CPU minutes on 8 cores and ended in SIGNOFF PASS for both. On a 2-core machine the same CPU time comes to about 70 minutes.
 
 ## 5. Benches
 

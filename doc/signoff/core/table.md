@@ -1,4 +1,4 @@
-# run: the CI run (.ci/run) of a clean clone of commit 15ff53b on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml
+# run: the CI run (.ci/run) of a clean clone of commit ce44761 on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
