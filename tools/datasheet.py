@@ -352,6 +352,14 @@ def build(root):
             "sensitivity reads up to one step above the sensitivity row (section 7).",
             "- After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.",
             "- Power is given at tt alone."]
+    for line in mismatch_rows[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        met = cells[-1].split(" of ") if len(cells) == 9 else []
+        if len(met) != 2 or not all(part.isdigit() for part in met):
+            raise SheetError(f"{mismatch_path}: a row of 'Every other row at tt' does not parse: {line}")
+        if met[0] != met[1]:
+            out.append(f"- {cells[0]} ({cells[2]}) is met by only {cells[-1]} mismatch samples at tt (least "
+                       f"{cells[6]}, section 6), whatever it gives at the corners in section 5. It stands in signoff/pending.")
     pending = [row for row, status in channel_status.items() if status == "not measured"]
     if pending:
         out.append(f"- {len(pending)} rows of the model and the logic were not measured in that run: "

@@ -113,7 +113,10 @@ at tt the threshold's mean is -9.08 dB with a sigma of 0.21 dB, -9.69 to -8.46 d
 Every one of 20 samples at 5 mV decided right at tt and at ff_hot. At 2.5 mV, 2 of 10 samples
 decided right, and the other 8 held MODE_HI at -3 dB because the carrier lies under their
 idle floor. The sensitivity is therefore 3.0 to 3.7 mV on the nominal circuit, and the floor
-moves with mismatch. Each table names the commit and command that made it.
+moves with mismatch. Every other row was also run over 4 to 10 samples at tt (make mismatch,
+section 4 of doc/mismatch.md, schematic with the extracted core). Each sample met every row but
+vsat_margin, which 3 of 10 samples miss (least 2.36 dB, sigma 0.85 dB), so it stands in
+signoff/pending. Each table names the commit and command that made it.
 
 ## 3. Design notes
 

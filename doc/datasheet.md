@@ -271,3 +271,4 @@ The limits below are known and are not met or not built.
 - The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its sensitivity reads up to one step above the sensitivity row (section 7).
 - After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.
 - Power is given at tt alone.
+- vsat_margin (at least 3) is met by only 7 of 10 mismatch samples at tt (least 2.362, section 6), whatever it gives at the corners in section 5. It stands in signoff/pending.
