@@ -185,7 +185,8 @@ empty HOME and prints signoff/pending, its wall time and its CPU time. On a clea
 15ff53b on an otherwise idle 8-core machine it took 1092 s and 132 CPU minutes, and ended in
 SIGNOFF OPEN for the channel (the six rows of the model and the logic) and SIGNOFF PASS for the
 core. On a clean clone of commit ce44761, with the model, logic and flow benches and four faults,
-it took 1382 s and 131.6 CPU minutes on 8 cores and ended in SIGNOFF PASS for both. On a 2-core machine the same CPU time comes to about 70 minutes.
+it took 1382 s and 131.6 CPU minutes on 8 cores and ended in SIGNOFF PASS for both; on a clean
+clone of e491b23 (documents changed only) it took 1476 s and 140.7 CPU minutes, again SIGNOFF PASS. On a 2-core machine the same CPU time comes to about 70 minutes.
 
 ## 5. Benches
 
