@@ -67,7 +67,7 @@ core: core-layout all
 	signoff sim $(CONFIG) offset threshold -j 1
 
 # ---- benches -----------------------------------------------------------------
-typ: all
+typ: all core-layout
 	signoff sim $(CONFIG) step --corner tt
 
 test:
@@ -80,14 +80,14 @@ signoff: all core-layout
 check: test datasheet signoff
 
 # ---- corners and crossings, outside CI ---------------------------------------------
-corners: all
+corners: all core-layout
 	$(PYTHON) tools/corners.py --config signoff/crossings.toml --jobs $(JOBS) --out doc/corners.md \
 	  --leave-out "sensitivity=a stretch row, and its figure is the carrier floor of the idle flag" \
 	  --leave-out "power=the power row holds at the typical corner alone, where CI runs it"
 
 # ---- mismatch samples of the whole channel, outside CI ---------------------------
 # SAMPLES replaces the count of every set, for a short run; SETS runs the named sets alone.
-mismatch: all
+mismatch: all core-layout
 	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
 	  $(if $(SETS),--only $(SETS))
 
