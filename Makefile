@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet signoff-tables plot-data plots clean
+.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet signoff-tables plot-data plots python-packages matplotlib clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -70,10 +70,10 @@ core: core-layout all
 typ: all core-layout
 	signoff sim $(CONFIG) step --corner tt
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: all core-layout
+signoff: all core-layout python-packages
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
@@ -92,7 +92,7 @@ mismatch: all core-layout
 	  $(if $(SETS),--only $(SETS))
 
 # ---- model: fit at tt, both bisections, and the decision map -------------------------
-model: all core-layout
+model: all core-layout python-packages matplotlib
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
 	$(PYTHON) tools/decision_map.py --fit build/model/spec/model/tt/fit.json \
 	  --run "signoff sim $(CONFIG) model --corner tt" --csv doc/decision_map.csv
@@ -121,8 +121,15 @@ signoff-tables:
 plot-data: all core-layout
 	$(PYTHON) tools/plot_data.py
 
-plots:
+plots: matplotlib
 	$(PYTHON) tools/plots.py
+
+# Python packages that the machine image does not carry
+python-packages:
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 clean:
 	rm -rf build

@@ -49,7 +49,8 @@ The table below lists the findings.
      - No transmission gate in the signal path; TEST inputs enter through second input pairs
        whose tails TSEL switches; the HYS switch sits across a degeneration unit near ground.
      - step, threshold and rejection at ss_cold; switch on-resistance printed by
-       bench/amp_ac.sp; the tester bench in test mode is not built yet (pending).
+       bench/amp_ac.sp; the tester sequence in test mode at tt, ss_cold and ff_hot
+       (doc/tester.md, make tester STEP=all).
    * - R4
      - A constant-gm current scales every I x R by 0.57 to 0.67 at ss_cold: Amp_I compresses
        and VSAT falls under the bare 20 mV carrier's level, so SAT_S forces MODE_HI at -3 dB.
@@ -88,14 +89,18 @@ The table below lists the findings.
      - An Icarus logic bench has no channel to check against.
      - minor
      - A real-valued SystemVerilog model of the channel in the logic bench.
-     - logic_bench row; not built yet (pending).
+     - logic_bench row (tools/logic_bench.py: bench/logic_tb.sv around the real-valued
+       channel model bench/logic_channel.sv, checked every clock against a reference
+       cycle model).
    * - R10
      - A PD level within its ripple of VSAT toggles SAT at 10 MHz and gives single-clock
        MODE_HI pulses.
      - serious
      - Comparator hysteresis of at least 10 mV; a SAT flag clears after 4 low samples.
      - rtl/as_logic.sv; sat_hysteresis row (bench/satdet.sp, at least 10 mV); the step
-       bench counts every MODE_HI edge; the logic bench case is not built yet (pending).
+       bench counts every MODE_HI edge; logic_bench row, whose reference model clears a
+       SAT flag only after 4 low samples and whose cases drive SAT_S and SAT_I pulses of
+       set lengths.
    * - R11
      - The filter's RC spans 0.78 to 1.23 of typical, and 0.71 at low R, low C and -40 C,
        where the 20 MHz rejection is about 32.5 dB.
@@ -120,8 +125,9 @@ The table below lists the findings.
        amplitude sweep, with MODE_HI set by a 20 MHz tone and released before each level;
        TEST_OUT checked.
      - test_path row (bench/amp_ac.sp, Amp_I's TEST pair within 0.5 dB of its signal
-       pair); the tester bench is not built yet (pending, with the release before each
-       sweep level in its description).
+       pair); the tester sequence with TM high (doc/tester.md, make tester STEP=all at
+       tt, ss_cold and ff_hot): a 5 MHz tone gives MODE_LO, a 20 MHz tone MODE_HI, and each
+       sweep level is released by a 20 MHz tone first and judged on MODE_HI and TEST_OUT.
 
 2. Second round
 ===============

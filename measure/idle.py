@@ -6,7 +6,8 @@ carrier far above saturation, one after the other.
 
 The deck writes idle.txt with columns time, stretch (1 to 4), mode_hi, sat_s, sat_i, cmp
 and vdda. Each stretch is judged after its first SETTLE seconds: MODE_HI must stay high with
-no edge.
+no edge. late_edges_N counts the edges in the last LATE seconds of stretch N, and
+last_edge_us_N is the time of its last edge after the stretch starts (0 with none).
 """
 
 import sys
@@ -15,6 +16,7 @@ from measure.report import post
 from measure.waves import MeasureError, crossings
 
 SETTLE = 10e-6
+LATE = 10e-6
 SHORTEST = 25e-6
 STRETCHES = 4
 COLUMNS = ["stretch", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
@@ -48,8 +50,14 @@ def judge(table):
         first = start + SETTLE
         count = sum(1 for time, _ in edges if first <= time <= end)
         high = all(value > level for time, value in zip(scale, mode) if first <= time <= end)
+        inside = [time for time, _ in edges if start < time <= end]
         figures[f"edges_{number}"] = count
         figures[f"high_{number}"] = int(high)
+
+        # A mode that still moves in the last LATE of a stretch has not settled; one that
+        # moved only earlier settled late.
+        figures[f"late_edges_{number}"] = sum(1 for time in inside if time > end - LATE)
+        figures[f"last_edge_us_{number}"] = 1e6 * (max(inside) - start) if inside else 0.0
         good &= count == 0 and high
     figures["idle_ok"] = int(good)
     return figures

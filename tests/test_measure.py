@@ -293,6 +293,25 @@ def test_idle_oscillation_is_counted():
     assert 20 <= figures["edges_1"] <= 22
 
 
+def test_idle_edges_still_moving_at_the_end_are_late():
+    figures = idle_case("idle_chatter.txt")
+    assert figures["late_edges_1"] > 0 and figures["late_edges_2"] == 0
+    assert 35 < figures["last_edge_us_1"] <= 40 and figures["last_edge_us_2"] == 0
+
+
+def test_idle_last_edge_time_from_the_stretch_start():
+    figures = idle_case("idle_edge.txt")
+    assert figures["last_edge_us_1"] == pytest.approx(6, abs=0.1)
+    assert figures["last_edge_us_2"] == pytest.approx(20.5, abs=0.1)
+    assert figures["late_edges_1"] == 0 and figures["late_edges_3"] == 0
+
+
+def test_idle_good_has_no_edge_times():
+    figures = idle_case("idle_good.txt")
+    assert all(figures[f"last_edge_us_{number}"] == 0 and figures[f"late_edges_{number}"] == 0
+               for number in range(1, 5))
+
+
 def test_idle_short_stretch_fails():
     with pytest.raises(MeasureError, match="stretch 4 lasts"):
         idle_case("idle_short.txt")

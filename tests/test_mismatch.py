@@ -95,6 +95,44 @@ def test_wrong_decision_is_listed():
     assert failures == [("step_5mv_tt", "s1", "wrong decision: lo_ok")]
 
 
+def idle_figures(ok, late=(0, 0, 0, 0), last=(0.0, 0.0, 0.0, 0.0)):
+    figures = {"idle_ok": ok}
+    for number in range(1, 5):
+        figures[f"late_edges_{number}"] = late[number - 1]
+        figures[f"last_edge_us_{number}"] = last[number - 1]
+    return figures
+
+
+def test_idle_summary_tells_moving_from_late():
+    results = [("a", idle_figures(1), ""),
+               ("b", idle_figures(0, late=(0, 3, 0, 0), last=(0.0, 29.5, 0.0, 0.0)), ""),
+               ("c", idle_figures(0, last=(0.0, 0.0, 14.2, 0.0)), ""),
+               ("d", None, "no figure idle_ok")]
+    summary = mismatch.idle_summary(results)
+    assert summary == {"runs": 4, "failed": 1, "met": 1, "moving": 1, "late": 1, "last_edge_us": 29.5}
+
+
+def test_idle_last_edge_is_the_latest_in_either_order():
+    early, later = idle_figures(0, last=(3.0, 0.0, 0.0, 0.0)), idle_figures(0, last=(0.0, 0.0, 0.0, 17.0))
+    for order in ([early, later], [later, early]):
+        summary = mismatch.idle_summary([(name, found, "") for name, found in zip("xy", order)])
+        assert summary["last_edge_us"] == 17.0
+
+
+def test_idle_failures_name_the_stretch():
+    item = mismatch.Set("idle_tt", "idle", "tt", 2)
+    results = [("s1", idle_figures(0, late=(0, 0, 2, 0), last=(0.0, 0.0, 28.0, 0.0)), ""),
+               ("s2", idle_figures(0, last=(12.5, 0.0, 0.0, 0.0)), ""), ("s3", idle_figures(1), "")]
+    _, failures = mismatch.judge(item, results, [])
+    assert failures == [("idle_tt", "s1", "MODE_HI still moves in the last 10 us of stretch 3"),
+                        ("idle_tt", "s2", "settles late: last MODE_HI edge 12.50 us into a stretch")]
+
+
+def test_idle_names_include_every_stretch():
+    names = mismatch.names_of(mismatch.Set("idle_ss_cold", "idle", "ss_cold", 10), [])
+    assert "idle_ok" in names and "late_edges_4" in names and "last_edge_us_1" in names
+
+
 def test_sample_logs_join_post_output(tmp_path):
     run = tmp_path / "spec" / "step" / "tt_carrier_0.005_sample_70001"
     run.mkdir(parents=True)

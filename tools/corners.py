@@ -125,13 +125,9 @@ def stamp(folder, out, again):
         made = f"{date.today()} from commit {commit()}"
         record.write_text(made + "\n")
         return made
-    if record.is_file():
-        return record.read_text().strip() + ", read again from its logs"
-    # a run older than run.txt names its commit only in the table it wrote
-    found = re.search(r"on (\S+ from commit [^.]+)\.", Path(out).read_text()) if Path(out).is_file() else None
-    if not found:
-        raise RunError(f"{record} is missing; run once without --no-run")
-    return found[1] + ", read again from its logs"
+    if not record.is_file():
+        raise RunError(f"{record} is missing, so there is no run to read again; run make corners first")
+    return record.read_text().strip() + ", read again from its logs"
 
 
 def main(argv):
@@ -159,6 +155,9 @@ def main(argv):
         return 2
     corners = list(entries)
     folder = Path(options.folder)
+    if options.no_run and not folder.is_dir():
+        print(f"corners: {folder} does not exist, so there is no run to read again; run make corners first", file=sys.stderr)
+        return 1
     folder.mkdir(parents=True, exist_ok=True)
 
     try:

@@ -53,7 +53,10 @@ SETS = [
     Set("step_5mv_tt", "step", "tt", 20, "0.005"),
     Set("step_5mv_ff_hot", "step", "ff_hot", 20, "0.005"),
     Set("step_2p5mv_tt", "step", "tt", 10, "0.0025"),
+    Set("idle_tt", "idle", "tt", 10),
+    Set("idle_ss_cold", "idle", "ss_cold", 10),
 ]
+IDLE_STRETCHES = 4
 
 # Every other row at tt. The whole-channel benches take 3 to 5 CPU minutes a sample, so
 # they get fewer samples than the block benches.
@@ -206,6 +209,21 @@ def step_summary(results):
             "both": sum(1 for found in good if found["lo_ok"] >= 1 and found["hi_ok"] >= 1)}
 
 
+def idle_summary(results):
+    """Samples that meet the idle row, that still move late in a stretch, and that settle late."""
+    good = [found for _, found, _ in results if found is not None]
+    moving = [found for found in good if any(found[f"late_edges_{number}"] > 0 for number in stretches())]
+    late = [found for found in good if found["idle_ok"] < 1 and found not in moving]
+    return {"runs": len(results), "failed": len(results) - len(good),
+            "met": sum(1 for found in good if found["idle_ok"] >= 1), "moving": len(moving), "late": len(late),
+            "last_edge_us": max((found[f"last_edge_us_{number}"] for found in good for number in stretches()),
+                                default=0.0)}
+
+
+def stretches():
+    return range(1, IDLE_STRETCHES + 1)
+
+
 # ---- the table -------------------------------------------------------------------
 
 def inside(figure):
@@ -254,7 +272,24 @@ def table(sets, summaries, failures, stamps):
             continue
         lines.append(f"| {item.label()} | {summary['runs']} | {summary['lo_ok']} | {summary['hi_ok']} | "
                      f"{summary['both']} | {summary['failed']} |")
-    lines += ["", "## 4. Every other row at tt", "",
+    lines += ["", "## 4. Idle flag", "",
+              "Each idle-bench sample runs no signal, a 0.1 mV carrier, a lone 30 mV interferer and a",
+              "100 mV carrier, and must hold MODE_HI high with no edge after the first 10 us of each.",
+              "Still moving counts the samples with a MODE_HI edge in the last 10 us of a stretch, and",
+              "settled late those that miss the row only by an edge before that. The last edge is the",
+              "latest over every sample and stretch, in us after the stretch starts (0 with none).", "",
+              "| Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |",
+              "|---|---|---|---|---|---|---|"]
+    for item in sets:
+        if item.bench != "idle" or is_rows(item):
+            continue
+        summary = summaries.get(item.name)
+        if not isinstance(summary, dict):
+            lines.append(f"| {item.label()} | {item.samples} | failed: {summary} |  |  |  |  |")
+            continue
+        lines.append(f"| {item.label()} | {summary['runs']} | {summary['met']} | {summary['moving']} | "
+                     f"{summary['late']} | {summary['last_edge_us']:.2f} | {summary['failed']} |")
+    lines += ["", "## 5. Every other row at tt", "",
               "The benches of the other rows gave the figures below over their samples. Met counts the",
               "samples whose figure meets the row's limit.", "",
               "| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |",
@@ -271,7 +306,7 @@ def table(sets, summaries, failures, stamps):
             lines.append(f"| {name} | {item.bench}.{row['figure']} | {row['limit']} | {read} of {summary['runs']} | "
                          f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
                          f"{row['met']} of {read} |")
-    lines += ["", "## 5. Failures", ""]
+    lines += ["", "## 6. Failures", ""]
     if failures:
         lines.append("The samples below failed or decided wrongly.")
         lines += ["", "| Set | Sample | Failure |", "|---|---|---|"]
@@ -305,6 +340,8 @@ def names_of(item, rows):
         return ["rise_db", "fall_db"]
     if is_rows(item):
         return [row.figure for row in rows_of(item, rows)]
+    if item.bench == "idle":
+        return ["idle_ok"] + [f"{name}_{number}" for name in ("late_edges", "last_edge_us") for number in stretches()]
     return ["lo_ok", "hi_ok"]
 
 
@@ -320,6 +357,18 @@ def judge(item, results, rows):
             if missed:
                 failures.append((item.name, sample, "misses " + ", ".join(missed)))
         return rows_summary(judged, results), failures
+    if item.bench == "idle":
+        for sample, found, _ in results:
+            if found is None:
+                continue
+            moving = [str(number) for number in stretches() if found[f"late_edges_{number}"] > 0]
+            if moving:
+                failures.append((item.name, sample, "MODE_HI still moves in the last 10 us of stretch "
+                                 + ", ".join(moving)))
+            elif found["idle_ok"] < 1:
+                last = max(found[f"last_edge_us_{number}"] for number in stretches())
+                failures.append((item.name, sample, f"settles late: last MODE_HI edge {last:.2f} us into a stretch"))
+        return idle_summary(results), failures
     summary = step_summary(results)
     for sample, found, _ in results:
         if found is not None and (found["lo_ok"] < 1 or found["hi_ok"] < 1):
@@ -361,6 +410,10 @@ def main(argv):
     if unknown:
         parser.error("no set " + ", ".join(sorted(unknown)))
     to_run = set() if args.no_run else {item.name for item in every if not args.only or item.name in args.only}
+    if args.no_run and not any((FOLDER / item.name).is_dir() for item in every):
+        print(f"mismatch: {FOLDER} holds no set, so there is no run to read again; run make mismatch first",
+              file=sys.stderr)
+        return 1
 
     try:
         rows = spec_rows()

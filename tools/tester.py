@@ -252,6 +252,11 @@ def main(argv=None):
         print(f"tester: {error}", file=sys.stderr)
         return 1
 
+    if args.no_run and not Path(args.runs).is_dir():
+        print(f"tester: {args.runs} does not exist, so there is no run to read again; run make tester first",
+              file=sys.stderr)
+        return 1
+
     command = f"make tester STEP={args.step} CORNERS={','.join(corners)}"
     source = "read again from the logs of its last run" if args.no_run else "from the run it started"
     code = 0 if args.no_run else simulate(steps, corners, args.jobs, args.runs)
