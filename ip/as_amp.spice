@@ -10,7 +10,7 @@
 * input pair
 * ============================================================================
 * EN high turns the pair on; DIS high holds its feedback drains low.
-.subckt as_amp_pair INP INN CN CP EN DIS HYS VG VBN_SW VDDA VSS
+.subckt as_amp_pair INP INN CN CP EN DIS HYS VGP VGN VBN_SW VDDA VSS
 
 * tail reference, switched at its source
 XMSR   VBPS   VBN_SW SRS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -22,8 +22,8 @@ XCSD   VBPS   VDDA               sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 * input coupling
 XCIP   INP    GP     sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 XCIN   INN    GN     sky130_fd_pr__cap_mim_m3_1 W=35 L=35
-XRIP   GP     VG     VSS  sky130_fd_pr__res_high_po_0p35 l=365
-XRIN   GN     VG     VSS  sky130_fd_pr__res_high_po_0p35 l=365
+XRIP   GP     VGP    VSS  sky130_fd_pr__res_high_po_0p35 l=365
+XRIN   GN     VGN    VSS  sky130_fd_pr__res_high_po_0p35 l=365
 
 * followers, 20 uA each
 XMBP   DP     VBPS   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=16 L=1   nf=4 ad=4.64  as=4.64  pd=32.58 ps=32.58
@@ -57,7 +57,7 @@ XM3N   CP     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1   nf=4 ad=2.9 
 * SENSE is the gate of the CMFB sense device. as_amp ties it to the load
 * midpoint MID; the stability testbench probes between the two instead.
 .subckt as_amp_core INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS MID SENSE
-+ nu=102
++ OFS OFG nu=102
 
 * ----------------------------------------------------------------------------
 * Local references
@@ -82,8 +82,8 @@ XMIN   TSELB  TSEL   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.
 * ----------------------------------------------------------------------------
 * Signal and test pairs
 * ----------------------------------------------------------------------------
-XSIG   INP    INN    CN     CP     TSELB  TSEL   HYSD   VG     VBN_SW VDDA VSS as_amp_pair
-XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYSD   VG     VBN_SW VDDA VSS as_amp_pair
+XSIG   INP    INN    CN     CP     TSELB  TSEL   HYSD   VGP    VGN    VBN_SW VDDA VSS as_amp_pair
+XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYSD   VGP    VGN    VBN_SW VDDA VSS as_amp_pair
 
 * HYS edge, 200 kOhm and 1 pF
 * A fast edge on the wide HYS switches kicks the degeneration string, and the
@@ -132,6 +132,56 @@ XMDA   VCMF   VCMF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=0.5 nf=1 ad=0.29
 XMDB   CDB    CDB    VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
+* DC offset loop
+* ----------------------------------------------------------------------------
+* The loop nulls XOP less XON through the followers' gate bias. VGP and VGN
+* hang from VG, and the steering pair draws a difference current through XRGP
+* and XRGN. The gates need a few mV for both pairs, in either string length,
+* where CN and CP would need about 8 uA at 3 sigma, four times that with a
+* quarter string. OFS is the integrator node and OFG the steering gate; as_amp
+* ties them, and the stability testbench probes between the two.
+
+* sense transconductor, 1.2 uA tail; weak-inversion lvt pair for headroom
+* under XOP at ss_cold, 8 um2 each for matching
+XMOT   OT     VBN_SW VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=2.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMOA   OA     XOP    OSA    VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOB   OB     XON    OSB    VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* degeneration, 150 kOhm a side: about 0.2 V of linear input range, so the
+* start-up offset is not slewed
+XROA   OSA    OT     VSS  sky130_fd_pr__res_high_po_0p35 l=150
+XROB   OSB    OT     VSS  sky130_fd_pr__res_high_po_0p35 l=150
+
+* loads, and copies at one sixteenth that set the integrator's gm; the copies'
+* mismatch sets most of the residual offset, hence the long gates
+XMPA   OA     OA     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPB   OB     OB     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMQA   ON     OA     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMQB   OFS    OB     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNA   ON     ON     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNB   OFS    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* integrator, returned to VG so that OFS starts at the steering balance; it
+* scales with nu like the loop gain, so both amplifiers cross near 31 kHz
+XCOF1  OFS    VG                 sky130_fd_pr__cap_mim_m3_1 W={25*sqrt(nu/500)} L={25*sqrt(nu/500)}
+XCOF2  OFS    VG                 sky130_fd_pr__cap_mim_m3_1 W={25*sqrt(nu/500)} L={25*sqrt(nu/500)}
+XCOF3  OFS    VG                 sky130_fd_pr__cap_mim_m3_1 W={25*sqrt(nu/500)} L={25*sqrt(nu/500)}
+
+* steering pair, 1.2 uA tail; long lvt devices in strong inversion keep its gm
+* near 4 uS without degeneration resistors
+XMST   ST     VBN_SW VSS    VSS  sky130_fd_pr__nfet_01v8 W=1  L=2.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMSA   VGP    OFG    ST     VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB   VGN    VG     ST     VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* the pair's standing current, supplied from above so that VG carries none
+XMUA   VGP    VBPL   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=2.8 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMUB   VGN    VBPL   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=2.8 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* gate bias split, 16 kOhm a side: +-18 mV of correction at full steer
+XRGP   VGP    VG     VSS  sky130_fd_pr__res_high_po_0p35 l=15
+XRGN   VGN    VG     VSS  sky130_fd_pr__res_high_po_0p35 l=15
+
+* ----------------------------------------------------------------------------
 * Output coupling onto VPDB
 * ----------------------------------------------------------------------------
 XCOP   XOP    OUTP   sky130_fd_pr__cap_mim_m3_1 W=35 L=35
@@ -145,5 +195,5 @@ XRON   OUTN   VPDB   VSS  sky130_fd_pr__res_high_po_0p35 l=365
 * ============================================================================
 .subckt as_amp INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS
 + nu=102
-XCORE  INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS MID MID as_amp_core nu={nu}
+XCORE  INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS MID MID OFS OFS as_amp_core nu={nu}
 .ends as_amp

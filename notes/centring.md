@@ -34,3 +34,19 @@ corners, so the threshold was run again. The table below gives the rising thresh
 nu_s = 500 puts the middle of the corners near -9 dB. Over mismatch the ratio's sigma
 is 0.30 dB, which is 1.2 dB of C-I at 3 sigma, so the corners' ends keep about 0.5 dB
 from the -11 and -7 dB limits.
+
+## Offset loop
+
+The DC offset loop of as_amp (notes/amp-offset-loop.md) loads each output node with its sense
+pair's gates, so Amp_S loses 0.03 dB at 5 MHz and Amp_I 0.02 dB at 20 MHz (amp_ac, tt). The
+threshold row then read -8.91 dB at tt against -9.09 dB before, one 0.19 dB bracket of the
+bisection. The rising threshold was bisected again to 1/16 dB on both designs, with the
+controller narrowed to -10 to -8 dB (search_top built with LOW_END=192, HIGH_END=256,
+WIDTH=2, rising trials only), on the schematic at tt.
+
+| Design | Threshold row | Bisection to 1/16 dB |
+|---|---|---|
+| before the loop | -9.09 dB | -9.03 dB |
+| with the loop | -8.91 dB | -8.97 dB |
+
+The threshold moved by about 0.06 dB across the edge of a coarse bracket, so nu_s stays 500.
