@@ -4,45 +4,50 @@
 * VSAT is the hold level of a replica follower whose gate sits a fraction of
 * Amp_I's limited swing above VPDB, so the follower body effect is the same as in
 * the detectors at that level. VMIN is made the same way a few millivolts above
-* the rest level of HOLD_S.
+* the rest level of HOLD_S. VBN_GM and VBIN are not used inside.
 .subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Threshold VSAT
 * ----------------------------------------------------------------------------
-* bias filters; a comparator edge must not move VSAT through the shared gates
-XRFP   VBP_SW VBPF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
-XCFP   VBPF   VDDA               sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+* bias filter; a comparator edge must not move the bleeds through the shared gate
 XRFN   VBN_SW VBNF   VSS  sky130_fd_pr__res_high_po_0p35 l=107
 XCFN   VBNF   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
-XRFG   VBN_GM VBNG   VSS  sky130_fd_pr__res_high_po_0p35 l=107
-XCFG   VBNG   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 
-* shift current: the switch unit less a quarter of the constant-gm unit
-* Amp_I limits where its mirror gates leave their loops and one output is pulled
-* down, so its limited swing is no steered current times R. Over the corners it
-* falls 4 % from ss_cold to ff_hot, while the switch current times R rises 11 %
-* and the constant-gm current times R doubles. The difference of the two
-* follows the limit at the three corners.
-XMSA   XG     VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMGA1  XG     VBNG   GA1    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGA2  GA1    VBNG   GA2    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGA3  GA2    VBNG   GA3    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGA4  GA3    VBNG   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* shift current, a Vgs/R loop of its own
+* Every copy of VBN_SW carries the mismatch of the bias sense device and of the
+* mirrors that copy it, which moved VSAT by 25 mV (sigma). This loop repeats the
+* bias Vgs/R loop with the same unit device and resistor, so its current is the
+* switch unit's I x R, and only its own large PMOS pair copies it. Vgs/R times a
+* string of the same poly follows Vgs, which falls 9 % from ss_cold to ff_hot as
+* Amp_I's limited peak above VPDB does.
+XLS1   LDRV   LVG    VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=1  nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLS2   LLOAD  LDRV   LVG    VSS  sky130_fd_pr__nfet_01v8_lvt W=48   L=1  nf=1 ad=13.92 as=13.92 pd=96.58  ps=96.58
+XLR    LVG    VSS    VSS         sky130_fd_pr__res_high_po_0p35 l=140
+XLP1   LDRV   LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XLP2   LLOAD  LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
 
-* 0.72 of the limited swing, tapped 7 mV above VPDB for VMIN
-XRS    XG     XM     VSS  sky130_fd_pr__res_high_po_0p69 l=186
-XRM    XM     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=2.8
+* loop compensation, 3.6 pF for the larger mirror
+XLC1   LDRV   VSS                sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XLC2   LDRV   VSS                sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* start-up, released once the loop conducts
+XLU1   LKICK  VSS    VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XLU2   LKICK  LVG    VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=1  nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLU3   LLOAD  LKICK  VSS    VSS  sky130_fd_pr__nfet_01v8     W=1    L=1  nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* shift copy, 16 times the area of the bias mirror units for matching
+XMSA   XG     LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+
+* string, tapped 7 mV above VPDB for VMIN
+XRS    XG     XM     VSS  sky130_fd_pr__res_high_po_0p69 l=134.1
+XRM    XM     VPDB   VSS  sky130_fd_pr__res_high_po_0p69 l=1.72
 
 * The shift current is taken back out of VPDB by a copy of itself, so VPDB
 * carries only the mismatch of the two copies.
-XMSB   GRT    VBPF   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMGB1  GRT    VBNG   GB1    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGB2  GB1    VBNG   GB2    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGB3  GB2    VBNG   GB3    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMGB4  GB3    VBNG   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMRD   GRT    GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMRM   VPDB   GRT    VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMSB   GRT    LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XMRD   GRT    GRT    VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=1  nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMRM   VPDB   GRT    VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=1  nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XCXG   XG     VSS                sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * replica detector, one follower driven and the other held off at VPDB

@@ -32,3 +32,8 @@ flags low at 20 mV and -9 dB, at tt, ss_cold and ff_hot (`signoff sim signoff/al
 saturation --corner CORNER`, schematic). Those runs had a 0.4 us RC filter in front of the
 idle comparator, which was taken out again because it did not lower the carrier floor
 (3.63 mV at tt with it, 3.40 mV without); the flags do not depend on it.
+
+The blend was later replaced by a Vgs/R loop inside as_satdet, without the constant-gm part,
+because the copy of VBN_SW through XMP, XPP and XMSA spread VSAT by 25 mV (sigma) over
+mismatch (notes/satdet-vsat-mismatch.md). Part of the fit above came from that copy losing
+current at ss_cold; the loop's current times the string follows Vgs and Amp_I's limited peak.
