@@ -322,3 +322,47 @@ plan. M1 to M4 were met in this work, each in a run named in its row.
      - None yet. saturation_quiet held in all 6 whole-channel samples run, so no sample
        raised a false flag at a 20 mV carrier. The row stands in signoff/pending.
      - make mismatch SETS=rows_satdet_tt (doc/mismatch.md, section 4).
+
+4. Fourth round
+===============
+
+The built specification was read again as a design review and run from a clean clone and over
+mismatch samples of each amplifier's operating point. The findings below were answered by the
+offset loop of as_amp and the repairs that came with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - ``make typ`` on a fresh clone stopped at once with "layout of as_core: there is no
+       file build/layout/as_core.mag", because typ, corners and mismatch depended on the
+       logic build alone while every channel bench needs the drawn core.
+     - serious
+     - typ, corners and mismatch draw the core first, as check, model, tester and plot-data
+       already did. ``make test``, ``make plots`` and ``make model`` install the Python
+       packages that they import when the machine lacks them, and the tools' ``--no-run``
+       stops with an error, writing nothing, where there is no last run to read.
+     - ``make typ`` on a fresh clone with an empty HOME (README, section 4).
+   * - G1
+     - Over 30 mismatch samples of bench/amp_offset.sp (both amplifiers with as_bias, from
+       a 1 kOhm source, each loading its detector) the resting XOP less XON had a mean and
+       3 sigma of -433 to +463 mV in Amp_S and -87 to +104 mV in Amp_I at tt, and -465 to
+       +493 mV and -97 to +116 mV at ss_cold. The followers' Vgs mismatch drives a DC
+       current through the degeneration string, which the mirrors copy four times into the
+       loads, and a gain switch that shorts three quarters of the string would quadruple it.
+     - serious
+     - A DC offset loop in as_amp_core senses XOP less XON with a degenerated pair,
+       integrates it on MIM, and steers a difference current through two 16 kOhm resistors
+       that split the followers' gate bias, so the correction lies at the gates and does not
+       grow when the string is shortened. Its crossover is 31 to 33 kHz in both amplifiers
+       with 76 deg or more, and it settles with about 5 us (notes/amp-offset-loop.md).
+     - amp_offset_s and amp_offset_i rows (bench/amp_offset.sp, mean and 3 sigma of 30
+       samples within 100 mV, at tt and ss_cold); the stability row, whose pm_amp_deg now
+       includes the offset loop of each amplifier; the step bench, which starts from a supply
+       ramp, at every corner.
