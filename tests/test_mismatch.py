@@ -190,3 +190,65 @@ def test_upper_limits_are_judged_the_right_way():
     row = mismatch.Row("settling", "settle_us", most=20)
     assert mismatch.meets(row, 3.1) and not mismatch.meets(row, 40.0)
     assert mismatch.limit_text(mismatch.Row("x", "y", least=-11, most=-7)) == "at least -11, at most -7"
+
+
+# ---- sets carried from an earlier table ---------------------------------------------
+
+EARLIER = """# Mismatch samples of the channel
+
+## 1. Sets
+
+| Set | Samples | Command | Commit |
+|---|---|---|---|
+| step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 |
+| idle at tt | 6 | `make mismatch SEED=7 SETS='rows_idle_tt'` | 9849344 |
+
+## 3. Decisions at low carrier levels
+
+| Set | Samples | lo_ok right | hi_ok right | Both right | Runs failed |
+|---|---|---|---|---|---|
+| step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
+
+## 4. Every other row at tt
+
+| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |
+|---|---|---|---|---|---|---|---|---|
+| idle | idle.idle_ok | at least 1 | 6 of 6 | 1 | 0 | 1 | 1 | 6 of 6 |
+| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.6 | 0.85 | 2.36 | 4.68 | 7 of 10 |
+
+## 5. Failures
+
+| Set | Sample | Failure |
+|---|---|---|
+| step_2p5mv_tt | tt_carrier_0.0025_sample_70001 | wrong decision: lo_ok |
+| rows_satdet_tt | tt_sample_70003 | misses vsat_margin |
+"""
+
+IDLE_ROW = [{"name": "idle", "figure": "idle.idle_ok", "min": 1}]
+
+
+def test_carried_step_set_keeps_its_lines():
+    sections = mismatch.sections_of(EARLIER)
+    lines = mismatch.carried(mismatch.Set("step_2p5mv_tt", "step", "tt", 10, "0.0025"), sections, [])
+    assert lines["Sets"] == ["| step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 |"]
+    assert lines["Decisions at low carrier levels"][0].startswith("| step at tt, 2.5 mV carrier | 10 | 2 |")
+    assert lines["Failures"] == ["| step_2p5mv_tt | tt_carrier_0.0025_sample_70001 | wrong decision: lo_ok |"]
+
+
+def test_carried_rows_set_takes_only_its_own_rows(monkeypatch):
+    monkeypatch.setattr(mismatch, "rows_of", lambda item, rows: [mismatch.Row("idle", "idle_ok", 1, None)])
+    sections = mismatch.sections_of(EARLIER)
+    lines = mismatch.carried(mismatch.Set("rows_idle_tt", "idle", "tt", 6), sections, IDLE_ROW)
+    assert [line.split("|")[1].strip() for line in lines["Every other row at tt"]] == ["idle"]
+    assert lines["Failures"] == []
+
+
+def test_a_set_absent_from_the_earlier_table_is_not_carried():
+    sections = mismatch.sections_of(EARLIER)
+    assert mismatch.carried(mismatch.Set("idle_tt", "idle", "tt", 10, title="idle flag at tt"), sections, []) is None
+    assert mismatch.carried(mismatch.Set("threshold_tt", "threshold", "tt", 10), {}, []) is None
+
+
+def test_every_set_label_is_distinct():
+    labels = [item.label() for item in mismatch.SETS + mismatch.ROW_SETS]
+    assert len(labels) == len(set(labels))

@@ -42,8 +42,11 @@ class Set:
     corner: str
     samples: int
     carrier: str = ""
+    title: str = ""
 
     def label(self):
+        if self.title:
+            return self.title
         carrier = f", {float(self.carrier) * 1e3:g} mV carrier" if self.carrier else ""
         return f"{self.bench} at {self.corner}{carrier}"
 
@@ -53,8 +56,8 @@ SETS = [
     Set("step_5mv_tt", "step", "tt", 20, "0.005"),
     Set("step_5mv_ff_hot", "step", "ff_hot", 20, "0.005"),
     Set("step_2p5mv_tt", "step", "tt", 10, "0.0025"),
-    Set("idle_tt", "idle", "tt", 10),
-    Set("idle_ss_cold", "idle", "ss_cold", 10),
+    Set("idle_tt", "idle", "tt", 10, title="idle flag at tt"),
+    Set("idle_ss_cold", "idle", "ss_cold", 10, title="idle flag at ss_cold"),
 ]
 IDLE_STRETCHES = 4
 
@@ -224,6 +227,37 @@ def stretches():
     return range(1, IDLE_STRETCHES + 1)
 
 
+# ---- sets carried from an earlier table ---------------------------------------------
+
+def sections_of(text):
+    """{title: [table lines]} of a table written by this script."""
+    found, title = {}, None
+    for line in text.splitlines():
+        heading = re.match(r"^## \d+\. (.+)$", line)
+        if heading:
+            title = heading.group(1).strip()
+            found[title] = []
+        elif title and line.startswith("| "):
+            found[title].append(line)
+    return found
+
+
+def carried(item, sections, rows):
+    """{section: [lines]} of a set in an earlier table, or None where it has no Sets line there."""
+    first = lambda line: line.split("|")[1].strip()
+    label = item.label()
+    mine = {title: [line for line in lines if first(line) == label] for title, lines in sections.items()
+            if title not in ("Every other row at tt", "Failures")}
+    if not mine.get("Sets"):
+        return None
+    if is_rows(item):
+        names = {row.name for row in rows_of(item, rows)}
+        mine["Every other row at tt"] = [line for line in sections.get("Every other row at tt", [])
+                                         if first(line) in names and line.split("|")[2].strip().startswith(item.bench + ".")]
+    mine["Failures"] = [line for line in sections.get("Failures", []) if first(line) == item.name]
+    return mine
+
+
 # ---- the table -------------------------------------------------------------------
 
 def inside(figure):
@@ -232,14 +266,19 @@ def inside(figure):
     return "yes" if figure["inside"] else "no"
 
 
-def table(sets, summaries, failures, stamps):
+def table(sets, summaries, failures, stamps, carry=None):
+    carry = carry or {}
     lines = ["# Mismatch samples of the channel", "",
              "The figures below are from the schematic with the extracted core. Each sample is one",
              "ngspice run with its own mismatch draw, and the nominal run of each set is not counted.", "",
              "## 1. Sets", "",
              "The sets were made by the commands below.", "",
              "| Set | Samples | Command | Commit |", "|---|---|---|---|"]
-    lines += [f"| {item.label()} | {item.samples} | `{stamps[item.name][0]}` | {stamps[item.name][1]} |" for item in sets]
+    for item in sets:
+        if item.name in carry:
+            lines += carry[item.name]["Sets"]
+        else:
+            lines.append(f"| {item.label()} | {item.samples} | `{stamps[item.name][0]}` | {stamps[item.name][1]} |")
     lines += ["",
              "## 2. Threshold", "",
              "The threshold bench gave the figures below over its samples (dB of C-I). The limit of",
@@ -248,6 +287,9 @@ def table(sets, summaries, failures, stamps):
              "|---|---|---|---|---|---|---|---|"]
     for item in sets:
         if item.bench != "threshold":
+            continue
+        if item.name in carry:
+            lines += carry[item.name].get("Threshold", [])
             continue
         summary = summaries.get(item.name)
         if not isinstance(summary, dict):
@@ -266,6 +308,9 @@ def table(sets, summaries, failures, stamps):
     for item in sets:
         if item.bench != "step" or is_rows(item):
             continue
+        if item.name in carry:
+            lines += carry[item.name].get("Decisions at low carrier levels", [])
+            continue
         summary = summaries.get(item.name)
         if not isinstance(summary, dict):
             lines.append(f"| {item.label()} | {item.samples} | failed: {summary} |  |  |  |")
@@ -283,6 +328,9 @@ def table(sets, summaries, failures, stamps):
     for item in sets:
         if item.bench != "idle" or is_rows(item):
             continue
+        if item.name in carry:
+            lines += carry[item.name].get("Idle flag", [])
+            continue
         summary = summaries.get(item.name)
         if not isinstance(summary, dict):
             lines.append(f"| {item.label()} | {item.samples} | failed: {summary} |  |  |  |  |")
@@ -297,6 +345,9 @@ def table(sets, summaries, failures, stamps):
     for item in sets:
         if not is_rows(item):
             continue
+        if item.name in carry:
+            lines += carry[item.name].get("Every other row at tt", [])
+            continue
         summary = summaries.get(item.name)
         if not isinstance(summary, dict):
             lines.append(f"| {item.label()} |  |  | {item.samples} | failed: {summary} |  |  |  |  |")
@@ -307,10 +358,12 @@ def table(sets, summaries, failures, stamps):
                          f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
                          f"{row['met']} of {read} |")
     lines += ["", "## 6. Failures", ""]
-    if failures:
+    old_failures = [line for item in sets if item.name in carry for line in carry[item.name]["Failures"]]
+    if failures or old_failures:
         lines.append("The samples below failed or decided wrongly.")
         lines += ["", "| Set | Sample | Failure |", "|---|---|---|"]
         lines += [f"| {name} | {sample} | {reason} |" for name, sample, reason in failures]
+        lines += old_failures
     else:
         lines.append("No sample failed or decided wrongly.")
     return "\n".join(lines) + "\n"
@@ -402,6 +455,8 @@ def main(argv):
     parser.add_argument("--output", default="doc/mismatch.md")
     parser.add_argument("--no-run", action="store_true", help="write the table from the last run's folders")
     parser.add_argument("--only", nargs="+", metavar="SET", help="run these sets; read the others from their last run")
+    parser.add_argument("--carry-from", metavar="FILE",
+                        help="a set with no run folder keeps its lines from this earlier table (default: the output as it stands)")
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples must be 2 or more")
@@ -426,13 +481,21 @@ def main(argv):
         (f" SETS='{' '.join(args.only)}'" if args.only else "")
     FOLDER.mkdir(parents=True, exist_ok=True)
 
-    sets, summaries, failures, stamps = [], {}, [], {}
+    earlier = Path(args.carry_from or args.output)
+    sections = sections_of(earlier.read_text()) if earlier.is_file() else {}
+    sets, summaries, failures, stamps, carry = [], {}, [], {}, {}
     for base in every:
         count = args.samples if args.samples and base.name in to_run else base.samples
-        item = Set(base.name, base.bench, base.corner, count, base.carrier)
+        item = Set(base.name, base.bench, base.corner, count, base.carrier, base.title)
         if item.name in to_run:
             (FOLDER / f"{item.name}.stamp").write_text(f"{command}\n{commit}\n")
             simulate(item, args.seed, args.jobs)
+        elif not (FOLDER / item.name).is_dir():
+            lines = carried(item, sections, rows)
+            if lines is not None:
+                carry[item.name] = lines
+                sets.append(item)
+                continue
         try:
             stamps[item.name] = stamp_of(item)
             results = read_samples(sample_logs(FOLDER / item.name, item.bench), names_of(item, rows))
@@ -449,7 +512,7 @@ def main(argv):
             failures.append((item.name, "all", str(error)))
         sets.append(item)
 
-    text = table(sets, summaries, failures, stamps)
+    text = table(sets, summaries, failures, stamps, carry)
     Path(args.output).write_text(text)
     print(text)
     return 1 if failures else 0
