@@ -319,9 +319,15 @@ plan. M1 to M4 were met in this work, each in a run named in its row.
      - Over 10 mismatch samples at tt, vsat_margin has a sigma of 0.85 dB, and 3 samples lie
        under 3 dB (least 2.36 dB), while every corner meets it on the nominal circuit.
      - minor
-     - None yet. saturation_quiet held in all 6 whole-channel samples run, so no sample
-       raised a false flag at a 20 mV carrier. The row stands in signoff/pending.
-     - make mismatch SETS=rows_satdet_tt (doc/mismatch.md, section 4).
+     - Nearly all of the spread came from the copies of VBN_SW that made the shift current
+       (sense device, bias copy, diode and shift source, 24.5 mV of VSAT in a linear budget).
+       The shift current now comes from a Vgs/R loop inside as_satdet with the bias loop's
+       own unit device and resistor, copied by one large low-threshold pair, and the
+       constant-gm subtraction went, since the loop's current times the string follows
+       Amp_I's limited swing over the corners by itself. Over the same 10 samples the least
+       margin is 3.68 dB and the sigma 0.09 dB (notes/satdet-vsat-mismatch.md, attempt 1).
+     - vsat_margin row; make mismatch SETS=rows_satdet_tt (doc/mismatch.md); the loop's
+       margin in the stability row and its start-up in the startup row.
 
 4. Fourth round
 ===============

@@ -230,6 +230,7 @@ def build(root):
     mismatch_threshold = tables_in(section(mismatch_path, "Threshold"), mismatch_path, "Threshold")
     mismatch_decisions = tables_in(section(mismatch_path, "Decisions at low carrier levels"), mismatch_path,
                                    "Decisions at low carrier levels")
+    mismatch_idle = tables_in(section(mismatch_path, "Idle flag"), mismatch_path, "Idle flag")
     corners_path = root / "doc/corners.md"
     corners_run = first_line(corners_path, "Written by")
     corners_list = tables_in(section(corners_path, "Corners"), corners_path, "Corners")
@@ -257,7 +258,9 @@ def build(root):
            "Amp_S, and the interference path is Amp_I alone. Each amplifier drives a full-wave peak detector, and a",
            "preamplifier with a Schmitt trigger compares the two held levels (CMP). The logic debounces CMP on a",
            "10 MHz clock and raises MODE_HI when C-I falls below -9 dB, which selects the mixer's high-linearity",
-           "mode. Hysteresis is applied through Amp_I's gain (HYS).",
+           "mode. Hysteresis is applied through Amp_I's gain (HYS). A slow DC offset loop in each amplifier nulls",
+           "the resting differential across its load, with a high-pass corner near 31 kHz, far under the input",
+           "coupling's 190 kHz, so mismatch cannot push an output to the edge of its range.",
            "",
            "MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier",
            "reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier",
@@ -289,7 +292,8 @@ def build(root):
            "## 4. Electrical characteristics", "",
            f"The table below gives the least, typical and greatest figure over the three corners from {channel_run}.",
            "The offset row is the 3-sigma range of 30 mismatch samples at tt, and ratio_mismatch the sigma of 30",
-           "samples at tt, so both have no corner spread.", ""]
+           "samples at tt, so both have no corner spread. The amp_offset rows are the 3-sigma ranges of 30 samples",
+           "at tt and at ss_cold.", ""]
     out += electrical(channel, specs) + electrical(core, specs)[2:]
     out += ["", "## 5. Results at every corner", "",
             (f"The rows below come from {channel_run}. The From column" if channel_run == core_run else
@@ -311,6 +315,9 @@ def build(root):
     out += mismatch_threshold
     out += ["", "The decisions at low carrier levels over mismatch samples are below.", ""]
     out += mismatch_decisions
+    out += ["", "The idle flag over mismatch samples is below. Still moving counts samples with a MODE_HI edge in the",
+            "last 10 us of a stretch, and settled late those that miss the idle row only by an earlier edge.", ""]
+    out += mismatch_idle
     out += ["", "Every other row at tt over its samples is below. Met counts the samples that meet the row's limit.", ""]
     out += mismatch_rows
     out += ["", f"The crossings widen the corners as below. {corners_run}", ""]

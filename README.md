@@ -128,9 +128,10 @@ schematic, in the block's own bench named in the table, at tt unless a corner is
 | as_lpf3 | the passband gain at 5 MHz is -2.5 dB, where the plan assumed about 0 dB | Amp_S has more load units (nu = 500) to keep G_S L near 25 | lpf_ac |
 | as_lpf3 | 35.4 dB from 15.3 MHz, against 36 dB | the 20 MHz rejection of the carrier path is still 43.7 dB (rejection row) | lpf_ac |
 | as_amp | each input device is a super source follower, biased from a local replica, so VBIN is not used inside as_amp | Amp_I is 0.09 dB from linear at 75 mV and limits hard | amp_tran |
-| as_amp | Amp_I limits when its mirror gates leave their loops, at a nearly fixed 0.93 V differential, not at its steered current | VSAT's shift is the switch unit less a quarter of the constant-gm unit times R, 0.72 of the limited swing at each corner (notes/satdet-flag-i-limit-tracking.md) | satdet |
+| as_amp | Amp_I limits when its mirror gates leave their loops, at a nearly fixed 0.93 V differential, not at its steered current | VSAT's shift is the current of a Vgs/R loop inside as_satdet times a string of the same poly, which follows that limit within 1.5 % at ss_cold and ff_hot (notes/satdet-flag-i-limit-tracking.md, notes/satdet-vsat-mismatch.md) | satdet |
 | as_amp | Amp_S's bandwidth is 21 MHz, not 25 MHz, after the common-mode lead capacitors | more rejection at 20 MHz; a single pole at 21 MHz takes 0.2 dB at 5 MHz | amp_ac |
 | as_amp | the output mirrors are L=1 for matching, so Amp_I's bandwidth is 87 MHz, not 100 MHz | 0.24 dB less gain at 20 MHz, fixed over the corners and taken up by the centring | amp_ac |
+| as_amp | a DC offset loop senses XOP less XON, integrates it on MIM and splits the followers' gate bias through two 16 kOhm resistors (notes/amp-offset-loop.md) | the resting differential's 3 sigma falls from about 460 mV to 26 mV in Amp_S; a 31 kHz high-pass corner with 76 deg or more; 2.5 uA an amplifier | amp_offset, stability |
 | as_bias | the beta multiplier has four units in each device and four R_B units, at one unit's current density | the ladder's gm spread over mismatch halves; the gain ratio's sigma is 0.19 dB | ratio |
 | as_bias | VPDB is 0.88 V rather than 0.80 V | the hold level at rest is near 0.27 V | startup |
 | as_satdet | an idle comparator, not in the plan, holds MODE_HI high while HOLD_S lies under VMIN, about 5.5 mV above its rest level | no MODE_HI oscillation with no usable input; the carrier floor of 3 to 3.7 mV sets the sensitivity | idle, sensitivity |
@@ -204,7 +205,8 @@ source.
 | power | the macro with its logic as synthesised kit cells, 20 mV carrier at -3 dB | total_mw |
 | rejection | whole channel, .ac of the filter and Amp_S | rejection_db, loss_5m_db |
 | offset | as_core with as_bias; the I side ramped up and down at 0.2 mV/us | decision_mv, window_mv |
-| stability | each CMFB and bias loop opened with Tian's probe (bench/stab_lpf.sp, stab_amp.sp, stab_core.sp) | pm_min_deg |
+| stability | each CMFB, bias and offset loop opened with Tian's probe (bench/stab_lpf.sp, stab_amp.sp, stab_core.sp) | pm_min_deg |
+| amp_offset | both amplifiers with as_bias from a 1 kOhm source, each loading its detector, after a supply ramp; 30 mismatch samples at tt and ss_cold | amp_offset_s_mv, amp_offset_i_mv |
 | startup | as_bias after supply ramps of 1 us and 1 ms | time_us |
 | amp_ac | both amplifiers, .ac | test_path_error_db, amp_i_hys_step_db, r_hys_ohm, r_tsel_ohm |
 | satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv, vmin_above_rest_mv |
