@@ -5,7 +5,14 @@
 * Amp_I's limited swing above VPDB, so the follower body effect is the same as in
 * the detectors at that level. VMIN is made the same way a few millivolts above
 * the rest level of HOLD_S. VBN_GM and VBIN are not used inside.
-.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Detector core, shift loop cut open
+* ----------------------------------------------------------------------------
+* LCUT is the far side of a cut in the shift loop at the follower gate. as_satdet
+* ties it back to LDRV; the stability testbench probes the cut instead. VSAT and
+* VMIN are brought out so that they keep their names inside as_satdet.
+.subckt as_satdet_core HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VSAT VMIN LDRV LCUT VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Threshold VSAT
@@ -22,7 +29,7 @@ XCFN   VBNF   VSS                sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 * string of the same poly follows Vgs, which falls 9 % from ss_cold to ff_hot as
 * Amp_I's limited peak above VPDB does.
 XLS1   LDRV   LVG    VSS    VSS  sky130_fd_pr__nfet_01v8     W=2    L=1  nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XLS2   LLOAD  LDRV   LVG    VSS  sky130_fd_pr__nfet_01v8_lvt W=48   L=1  nf=1 ad=13.92 as=13.92 pd=96.58  ps=96.58
+XLS2   LLOAD  LCUT   LVG    VSS  sky130_fd_pr__nfet_01v8_lvt W=48   L=1  nf=1 ad=13.92 as=13.92 pd=96.58  ps=96.58
 XLR    LVG    VSS    VSS         sky130_fd_pr__res_high_po_0p35 l=140
 XLP1   LDRV   LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XLP2   LLOAD  LLOAD  VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt W=128  L=4  nf=4 ad=18.56 as=18.56 pd=129.16 ps=129.16
@@ -77,6 +84,13 @@ XCMPI  HOLD_I VSAT SAT_I VBN_SW VBP_SW VDDA VSS as_satcmp
 * IDLE is high while HOLD_S lies below VMIN, that is while no usable carrier
 * reaches Amp_S.
 XCMPL  VMIN   HOLD_S IDLE VBN_SW VBP_SW VDDA VSS as_idlecmp
+.ends as_satdet_core
+
+* ----------------------------------------------------------------------------
+* Closed detector block
+* ----------------------------------------------------------------------------
+.subckt as_satdet HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VDDA VSS
+XCORE  HOLD_S HOLD_I SAT_S SAT_I IDLE VBN_GM VBN_SW VBP_SW VBIN VPDB VSAT VMIN LDRV LDRV VDDA VSS as_satdet_core
 .ends as_satdet
 
 * ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ============================================================================
 # stability.py  least phase margin over every feedback loop
 # ============================================================================
-"""The stability bench: each block's loop-gain deck in parallel, then the least margin.
+"""The stability bench: each block's loop-gain deck, a few at a time, then the least margin.
 
 Each deck prints its block's least margin under the name in DECKS.
 """
@@ -14,7 +14,11 @@ from pathlib import Path
 from measure import ngspice
 from measure.waves import MeasureError
 
-DECKS = {"stab_lpf": "pm_lpf_deg", "stab_amp": "pm_amp_deg", "stab_core": "pm_core_deg"}
+DECKS = {"stab_lpf": "pm_lpf_deg", "stab_amp": "pm_amp_deg", "stab_core": "pm_core_deg",
+         "stab_satdet": "pm_satdet_deg"}
+
+# decks running at once
+WORKERS = 3
 
 
 def least(margins):
@@ -31,10 +35,14 @@ def main():
     root = Path(__file__).resolve().parent.parent
     try:
         folder, header, netlist = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        jobs = {deck: ngspice.start(folder / deck, f"{deck} in the stability bench", header, netlist,
-                                    ngspice.body(root, root / "bench" / f"{deck}.sp")) for deck in DECKS}
+        decks = list(DECKS)
+        jobs = {}
         margins = {}
-        for deck, figure in DECKS.items():
+        for index, (deck, figure) in enumerate(DECKS.items()):
+            for waiting in decks[:index + WORKERS]:
+                if waiting not in jobs:
+                    jobs[waiting] = ngspice.start(folder / waiting, f"{waiting} in the stability bench", header,
+                                                  netlist, ngspice.body(root, root / "bench" / f"{waiting}.sp"))
             found = ngspice.values(ngspice.finish(jobs[deck], folder / deck))
             if figure not in found:
                 raise MeasureError(f"{deck} printed no {figure}; see {folder / deck / 'run.log'}")

@@ -103,3 +103,43 @@ amplitude gives a trip margin of 3.59 to 4.30 dB, with a sigma of 0.23 dB. Compa
 offset is now the larger part of the product's spread. Its input pair (W=16 L=1, low
 threshold) and W=2 L=1 mirror load are the devices to enlarge, as in the idle comparator,
 if the gain switch needs a tighter down-switch level. The satdet bench does not read it.
+
+## 5. Stability and start-up of the shift loop
+
+The shift loop is cut at the gate of the follower XLS2. as_satdet_core brings out both sides
+of the cut (LDRV and LCUT) and VSAT and VMIN, and as_satdet ties LCUT to LDRV, so every other
+testbench sees the same block and the same node names. The stability testbench (stab_satdet.sp)
+probes the cut with Tian's method, with its own as_bias and the holds at VPDB, and prints
+pm_satdet_deg only after the loop gain has crossed 0 dB once, stays below it above that
+frequency and has its phase within 10 degrees of zero at 1 kHz. The loop is close to a one-pole
+loop, because the drive node's 3.6 pF sets the crossover well below the poles of the follower
+and of the large PMOS mirror. No change to the compensation was needed.
+
+The margins below are from the schematic, each from
+`signoff sim signoff/alarmsense.toml stability --corner CORNER --out build/sl_stab_CORNER`.
+
+| Corner | Loop gain at 1 kHz | Crossover | pm_satdet_deg | pm_min_deg (all loops) |
+|---|---|---|---|---|
+| tt | 36.8 dB | 2.15 MHz | 93.97 | 54.58 (amplifiers) |
+| ss_cold | 31.6 dB | 2.14 MHz | 93.99 | 56.16 (amplifiers) |
+| ff_hot | 36.8 dB | 2.31 MHz | 94.43 | 55.16 (amplifiers) |
+
+The start-up testbench (startup.sp) holds an as_satdet on each supply ramp, fed by that ramp's
+own as_bias, and reads the loop current in XLS2 and the shift current in XMSA. Both enter
+time_us with the bias currents. The start-up times below are from the schematic, each from
+`signoff sim signoff/alarmsense.toml startup --corner CORNER --out build/sl_start_CORNER`, and
+count from the end of the ramp (zero when 90 % was reached before the ramp ended).
+
+| Corner | 1 us ramp | 1 ms ramp | Loop current | Shift current | time_us (all currents) |
+|---|---|---|---|---|---|
+| tt | 0 us | 0 us | 5.132 uA | 5.161 uA | 0 |
+| ss_cold | 0.058 us | 0 us | 5.105 uA | 4.957 uA | 0.058 |
+| ff_hot | 0 us | 0 us | 5.347 uA | 5.508 uA | 0 |
+
+At tt both currents pass 90 % at 0.81 us on the fast ramp and at 676 us on the slow one, where
+the loop follows the supply. On the fast ramp the start-up pull on LLOAD drives XMSA above
+10 uA from 0.69 to 0.90 us (23 uA at most), inside the ramp, and the shift current is within
+0.2 % of its final value by 1.5 us (the same tt run, currents written out with wrdata).
+
+The port split leaves the satdet row as it was: `signoff sim signoff/alarmsense.toml satdet
+--corner tt --out build/split_satdet_tt` gave vsat_margin 3.895 dB and sat_hysteresis 23.09 mV.
