@@ -252,3 +252,17 @@ def test_a_set_absent_from_the_earlier_table_is_not_carried():
 def test_every_set_label_is_distinct():
     labels = [item.label() for item in mismatch.SETS + mismatch.ROW_SETS]
     assert len(labels) == len(set(labels))
+
+
+def test_table_puts_computed_and_carried_sets_in_their_sections():
+    idle = mismatch.Set("idle_tt", "idle", "tt", 2, title="idle flag at tt")
+    step = mismatch.Set("step_2p5mv_tt", "step", "tt", 10, "0.0025")
+    summary = mismatch.idle_summary([("a", idle_figures(1), ""), ("b", idle_figures(0, last=(0.0, 12.0, 0.0, 0.0)), "")])
+    carry = {"step_2p5mv_tt": mismatch.carried(step, mismatch.sections_of(EARLIER), [])}
+    text = mismatch.table([idle, step], {"idle_tt": summary}, [("idle_tt", "b", "settles late")],
+                          {"idle_tt": ("make mismatch SEED=7", "abc1234")}, carry)
+    sections = mismatch.sections_of(text)
+    assert sections["Idle flag"][1] == "| idle flag at tt | 2 | 1 | 0 | 1 | 12.00 | 0 |"
+    assert sections["Decisions at low carrier levels"][1].startswith("| step at tt, 2.5 mV carrier | 10 | 2 |")
+    assert [line.split("|")[1].strip() for line in sections["Sets"][1:]] == ["idle flag at tt", "step at tt, 2.5 mV carrier"]
+    assert [line.split("|")[1].strip() for line in sections["Failures"][1:]] == ["idle_tt", "step_2p5mv_tt"]

@@ -285,38 +285,49 @@ def table(sets, summaries, failures, stamps, carry=None):
              "-11 to -7 dB holds the rising threshold; the falling one is the release after MODE_HI.", "",
              "| Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |",
              "|---|---|---|---|---|---|---|---|"]
-    for item in sets:
-        if item.bench != "threshold":
-            continue
-        if item.name in carry:
-            lines += carry[item.name].get("Threshold", [])
-            continue
-        summary = summaries.get(item.name)
-        if not isinstance(summary, dict):
-            lines.append(f"| {item.label()} | rise_db | {item.samples} | failed: {summary} |  |  |  |  |")
-            continue
-        for name in ("rise_db", "fall_db"):
-            figure = summary[name]
-            lines.append(f"| {item.label()} | {name} | {summary['runs'] - summary['failed']} of {summary['runs']} | "
-                         f"{figure['mean']:.2f} | {figure['sigma']:.2f} | {figure['mean'] - figure['three_sigma']:.2f} | "
-                         f"{figure['mean'] + figure['three_sigma']:.2f} | {inside(figure)} |")
+
+    def threshold_lines(item, summary):
+        return [f"| {item.label()} | {name} | {summary['runs'] - summary['failed']} of {summary['runs']} | "
+                f"{summary[name]['mean']:.2f} | {summary[name]['sigma']:.2f} | "
+                f"{summary[name]['mean'] - summary[name]['three_sigma']:.2f} | "
+                f"{summary[name]['mean'] + summary[name]['three_sigma']:.2f} | {inside(summary[name])} |"
+                for name in ("rise_db", "fall_db")]
+
+    def step_lines(item, summary):
+        return [f"| {item.label()} | {summary['runs']} | {summary['lo_ok']} | {summary['hi_ok']} | "
+                f"{summary['both']} | {summary['failed']} |"]
+
+    def idle_lines(item, summary):
+        return [f"| {item.label()} | {summary['runs']} | {summary['met']} | {summary['moving']} | "
+                f"{summary['late']} | {summary['last_edge_us']:.2f} | {summary['failed']} |"]
+
+    def row_lines(item, summary):
+        read = summary["runs"] - summary["failed"]
+        return [f"| {name} | {item.bench}.{row['figure']} | {row['limit']} | {read} of {summary['runs']} | "
+                f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
+                f"{row['met']} of {read} |" for name, row in summary["rows"].items()]
+
+    def of_sets(title, wanted, render, failed):
+        found = []
+        for item in sets:
+            if not wanted(item):
+                continue
+            if item.name in carry:
+                found += carry[item.name].get(title, [])
+                continue
+            summary = summaries.get(item.name)
+            found += render(item, summary) if isinstance(summary, dict) else [failed(item, summary)]
+        return found
+
+    lines += of_sets("Threshold", lambda item: item.bench == "threshold", threshold_lines,
+                     lambda item, why: f"| {item.label()} | rise_db | {item.samples} | failed: {why} |  |  |  |  |")
     lines += ["", "## 3. Decisions at low carrier levels", "",
               "Each step-bench sample steps C-I through -3, -15 and -3 dB. The table counts the samples",
               "whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15 dB).", "",
               "| Set | Samples | lo_ok right | hi_ok right | Both right | Runs failed |",
               "|---|---|---|---|---|---|"]
-    for item in sets:
-        if item.bench != "step" or is_rows(item):
-            continue
-        if item.name in carry:
-            lines += carry[item.name].get("Decisions at low carrier levels", [])
-            continue
-        summary = summaries.get(item.name)
-        if not isinstance(summary, dict):
-            lines.append(f"| {item.label()} | {item.samples} | failed: {summary} |  |  |  |")
-            continue
-        lines.append(f"| {item.label()} | {summary['runs']} | {summary['lo_ok']} | {summary['hi_ok']} | "
-                     f"{summary['both']} | {summary['failed']} |")
+    lines += of_sets("Decisions at low carrier levels", lambda item: item.bench == "step" and not is_rows(item),
+                     step_lines, lambda item, why: f"| {item.label()} | {item.samples} | failed: {why} |  |  |  |")
     lines += ["", "## 4. Idle flag", "",
               "Each idle-bench sample runs no signal, a 0.1 mV carrier, a lone 30 mV interferer and a",
               "100 mV carrier, and must hold MODE_HI high with no edge after the first 10 us of each.",
@@ -325,38 +336,15 @@ def table(sets, summaries, failures, stamps, carry=None):
               "latest over every sample and stretch, in us after the stretch starts (0 with none).", "",
               "| Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |",
               "|---|---|---|---|---|---|---|"]
-    for item in sets:
-        if item.bench != "idle" or is_rows(item):
-            continue
-        if item.name in carry:
-            lines += carry[item.name].get("Idle flag", [])
-            continue
-        summary = summaries.get(item.name)
-        if not isinstance(summary, dict):
-            lines.append(f"| {item.label()} | {item.samples} | failed: {summary} |  |  |  |  |")
-            continue
-        lines.append(f"| {item.label()} | {summary['runs']} | {summary['met']} | {summary['moving']} | "
-                     f"{summary['late']} | {summary['last_edge_us']:.2f} | {summary['failed']} |")
+    lines += of_sets("Idle flag", lambda item: item.bench == "idle" and not is_rows(item), idle_lines,
+                     lambda item, why: f"| {item.label()} | {item.samples} | failed: {why} |  |  |  |  |")
     lines += ["", "## 5. Every other row at tt", "",
               "The benches of the other rows gave the figures below over their samples. Met counts the",
               "samples whose figure meets the row's limit.", "",
               "| Row | Figure | Limit | Samples | Mean | Sigma | Least | Greatest | Met |",
               "|---|---|---|---|---|---|---|---|---|"]
-    for item in sets:
-        if not is_rows(item):
-            continue
-        if item.name in carry:
-            lines += carry[item.name].get("Every other row at tt", [])
-            continue
-        summary = summaries.get(item.name)
-        if not isinstance(summary, dict):
-            lines.append(f"| {item.label()} |  |  | {item.samples} | failed: {summary} |  |  |  |  |")
-            continue
-        read = summary["runs"] - summary["failed"]
-        for name, row in summary["rows"].items():
-            lines.append(f"| {name} | {item.bench}.{row['figure']} | {row['limit']} | {read} of {summary['runs']} | "
-                         f"{row['mean']:.4g} | {row['sigma']:.3g} | {row['least']:.4g} | {row['greatest']:.4g} | "
-                         f"{row['met']} of {read} |")
+    lines += of_sets("Every other row at tt", is_rows, row_lines,
+                     lambda item, why: f"| {item.label()} |  |  | {item.samples} | failed: {why} |  |  |  |  |")
     lines += ["", "## 6. Failures", ""]
     old_failures = [line for item in sets if item.name in carry for line in carry[item.name]["Failures"]]
     if failures or old_failures:

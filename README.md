@@ -141,7 +141,10 @@ sizing for matching is in notes/gain-ratio-matching.md.
 
 ## 4. Use
 
-The commands below do all the set-up on a fresh clone.
+The commands below do all the set-up on a fresh clone. `make typ` on a fresh clone of 669281b
+with an empty HOME built the logic and the core's layout and ran the step bench at tt with
+both carriers: exit 0, every decision right, in 376 s of wall time and 10.5 CPU minutes on an
+8-core machine shared with a mismatch run.
 
 | Command | What it does |
 |---|---|
