@@ -333,7 +333,8 @@ def table(sets, summaries, failures, stamps, carry=None):
               "100 mV carrier, and must hold MODE_HI high with no edge after the first 10 us of each.",
               "Still moving counts the samples with a MODE_HI edge in the last 10 us of a stretch, and",
               "settled late those that miss the row only by an edge before that. The last edge is the",
-              "latest over every sample and stretch, in us after the stretch starts (0 with none).", "",
+              "latest over every sample and stretch, in us after the stretch starts (0 with none). The first",
+              "stretch starts with the supply ramp, so MODE_HI's rise with the supply is an edge in it.", "",
               "| Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |",
               "|---|---|---|---|---|---|---|"]
     lines += of_sets("Idle flag", lambda item: item.bench == "idle" and not is_rows(item), idle_lines,
