@@ -9,10 +9,12 @@ The sets were made by the commands below.
 
 | Set | Samples | Command | Commit |
 |---|---|---|---|
-| threshold at tt | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
-| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
-| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| threshold at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| idle flag at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| idle flag at ss_cold | 9 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 20 mV carrier | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | saturation at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | idle at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
@@ -30,8 +32,8 @@ The threshold bench gave the figures below over its samples (dB of C-I). The lim
 
 | Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |
 |---|---|---|---|---|---|---|---|
-| threshold at tt | rise_db | 10 of 10 | -9.08 | 0.21 | -9.69 | -8.46 | yes |
-| threshold at tt | fall_db | 10 of 10 | -7.20 | 0.21 | -7.82 | -6.58 | no limit |
+| threshold at tt | rise_db | 10 of 10 | -9.00 | 0.18 | -9.55 | -8.45 | yes |
+| threshold at tt | fall_db | 10 of 10 | -7.20 | 0.19 | -7.76 | -6.64 | no limit |
 
 ## 3. Decisions at low carrier levels
 
@@ -44,7 +46,21 @@ whose decisions were right (lo_ok for MODE_LO at -3 dB, hi_ok for MODE_HI at -15
 | step at ff_hot, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
 
-## 4. Every other row at tt
+## 4. Idle flag
+
+Each idle-bench sample runs no signal, a 0.1 mV carrier, a lone 30 mV interferer and a
+100 mV carrier, and must hold MODE_HI high with no edge after the first 10 us of each.
+Still moving counts the samples with a MODE_HI edge in the last 10 us of a stretch, and
+settled late those that miss the row only by an edge before that. The last edge is the
+latest over every sample and stretch, in us after the stretch starts (0 with none). The first
+stretch starts with the supply ramp, so MODE_HI's rise with the supply is an edge in it.
+
+| Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |
+|---|---|---|---|---|---|---|
+| idle flag at tt | 10 | 10 | 0 | 0 | 0.05 | 0 |
+| idle flag at ss_cold | 9 | 3 | 0 | 0 | 0.05 | 6 |
+
+## 5. Every other row at tt
 
 The benches of the other rows gave the figures below over their samples. Met counts the
 samples whose figure meets the row's limit.
@@ -66,12 +82,18 @@ samples whose figure meets the row's limit.
 | vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.592 | 0.849 | 2.362 | 4.678 | 7 of 10 |
 | sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.59 | 0.912 | 22.38 | 24.77 | 10 of 10 |
 
-## 5. Failures
+## 6. Failures
 
 The samples below failed or decided wrongly.
 
 | Set | Sample | Failure |
 |---|---|---|
+| idle_ss_cold | ss_cold_sample_70002 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
+| idle_ss_cold | ss_cold_sample_70005 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
+| idle_ss_cold | ss_cold_sample_70006 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
+| idle_ss_cold | ss_cold_sample_70007 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
+| idle_ss_cold | ss_cold_sample_70008 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
+| idle_ss_cold | ss_cold_sample_70009 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70001 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70003 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70004 | wrong decision: lo_ok |
