@@ -372,3 +372,13 @@ offset loop of as_amp and the repairs that came with it.
        samples within 100 mV, at tt and ss_cold); the stability row, whose pm_amp_deg now
        includes the offset loop of each amplifier; the step bench, which starts from a supply
        ramp, at every corner.
+   * - I1
+     - The idle flag's margin at no signal had not been run over mismatch, so a sample whose
+       VMIN lies near HOLD_S's rest level could let the HYS loop of F1 run again.
+     - minor
+     - None needed. Over 10 samples at tt and 10 at ss_cold the idle bench held MODE_HI high
+       with no edge after the first 10 us of every stretch, and no sample had an edge in the
+       last 10 us of one. VMIN lay 4.4 to 7.4 mV above a detector's rest level over the 10
+       satdet samples at tt (mean 5.8 mV, sigma 0.8 mV).
+     - make mismatch SEED=7 (doc/mismatch.md, idle flag at tt and at ss_cold; satdet at tt);
+       the idle row at every corner.

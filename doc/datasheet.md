@@ -9,7 +9,9 @@ interferer by signal distinction. The carrier path is a third-order elliptic gm-
 Amp_S, and the interference path is Amp_I alone. Each amplifier drives a full-wave peak detector, and a
 preamplifier with a Schmitt trigger compares the two held levels (CMP). The logic debounces CMP on a
 10 MHz clock and raises MODE_HI when C-I falls below -9 dB, which selects the mixer's high-linearity
-mode. Hysteresis is applied through Amp_I's gain (HYS).
+mode. Hysteresis is applied through Amp_I's gain (HYS). A slow DC offset loop in each amplifier nulls
+the resting differential across its load, with a high-pass corner near 31 kHz, far under the input
+coupling's 190 kHz, so mismatch cannot push an output to the edge of its range.
 
 MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier
 reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier
@@ -52,7 +54,8 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 The table below gives the least, typical and greatest figure over the three corners from the CI run (.ci/run) of a clean clone of commit ce44761 on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml.
 The offset row is the 3-sigma range of 30 mismatch samples at tt, and ratio_mismatch the sigma of 30
-samples at tt, so both have no corner spread.
+samples at tt, so both have no corner spread. The amp_offset rows are the 3-sigma ranges of 30 samples
+at tt and at ss_cold.
 
 | Parameter | Row | Minimum | Typical (tt) | Maximum | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -128,10 +131,12 @@ The mismatch sets below were run on the schematic with the extracted core (make 
 
 | Set | Samples | Command | Commit |
 |---|---|---|---|
-| threshold at tt | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
-| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
-| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| threshold at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| step at tt, 5 mV carrier | 20 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
+| idle flag at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| idle flag at ss_cold | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 20 mV carrier | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | saturation at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | idle at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
@@ -140,14 +145,14 @@ The mismatch sets below were run on the schematic with the extracted core (make 
 | stability at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | startup at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | amp_ac at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
-| satdet at tt | 10 | `make mismatch SEED=7 SETS='rows_satdet_tt'` | 2780a79-dirty |
+| satdet at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 
 The threshold over its samples is below.
 
 | Set | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Inside -11 to -7 dB |
 |---|---|---|---|---|---|---|---|
-| threshold at tt | rise_db | 10 of 10 | -9.08 | 0.21 | -9.69 | -8.46 | yes |
-| threshold at tt | fall_db | 10 of 10 | -7.20 | 0.21 | -7.82 | -6.58 | no limit |
+| threshold at tt | rise_db | 10 of 10 | -9.00 | 0.18 | -9.55 | -8.45 | yes |
+| threshold at tt | fall_db | 10 of 10 | -7.20 | 0.19 | -7.76 | -6.64 | no limit |
 
 The decisions at low carrier levels over mismatch samples are below.
 
@@ -156,6 +161,14 @@ The decisions at low carrier levels over mismatch samples are below.
 | step at tt, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at ff_hot, 5 mV carrier | 20 | 20 | 20 | 20 | 0 |
 | step at tt, 2.5 mV carrier | 10 | 2 | 10 | 2 | 0 |
+
+The idle flag over mismatch samples is below. Still moving counts samples with a MODE_HI edge in the
+last 10 us of a stretch, and settled late those that miss the idle row only by an earlier edge.
+
+| Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |
+|---|---|---|---|---|---|---|
+| idle flag at tt | 10 | 10 | 0 | 0 | 0.05 | 0 |
+| idle flag at ss_cold | 10 | 10 | 0 | 0 | 0.05 | 0 |
 
 Every other row at tt over its samples is below. Met counts the samples that meet the row's limit.
 
@@ -173,8 +186,8 @@ Every other row at tt over its samples is below. Met counts the samples that mee
 | startup | startup.time_us | at most 10 | 10 of 10 | 0 | 0 | 0 | 0 | 10 of 10 |
 | test_path | amp_ac.test_path_error_db | at least -0.5, at most 0.5 | 10 of 10 | 0.01561 | 0.103 | -0.1483 | 0.1284 | 10 of 10 |
 | hys_step | amp_ac.amp_i_hys_step_db | at least 1.2, at most 1.5 | 10 of 10 | 1.401 | 0.0158 | 1.384 | 1.432 | 10 of 10 |
-| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.592 | 0.849 | 2.362 | 4.678 | 7 of 10 |
-| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.59 | 0.912 | 22.38 | 24.77 | 10 of 10 |
+| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.902 | 0.102 | 3.717 | 4.069 | 10 of 10 |
+| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.24 | 0.985 | 21.88 | 24.64 | 10 of 10 |
 
 The crossings widen the corners as below. Written by tools/corners.py (make corners) on 2026-12-22 from commit 42f5c66, read again from its logs.
 
@@ -271,4 +284,3 @@ The limits below are known and are not met or not built.
 - The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its sensitivity reads up to one step above the sensitivity row (section 7).
 - After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.
 - Power is given at tt alone.
-- vsat_margin (at least 3) is met by only 7 of 10 mismatch samples at tt (least 2.362, section 6), whatever it gives at the corners in section 5. It stands in signoff/pending.

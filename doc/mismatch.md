@@ -14,7 +14,7 @@ The sets were made by the commands below.
 | step at ff_hot, 5 mV carrier | 20 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 2.5 mV carrier | 10 | `make mismatch SEED=7` | 6505532 (working tree then differing from it only in notes/gain-ratio-matching.md and doc/design_review.rst) |
 | idle flag at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
-| idle flag at ss_cold | 9 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
+| idle flag at ss_cold | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 | step at tt, 20 mV carrier | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | saturation at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | idle at tt | 6 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
@@ -23,7 +23,7 @@ The sets were made by the commands below.
 | stability at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | startup at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
 | amp_ac at tt | 10 | `make mismatch SEED=7 SETS='rows_rejection_tt rows_stability_tt rows_startup_tt rows_amp_ac_tt rows_satdet_tt rows_step_tt rows_saturation_tt rows_idle_tt rows_power_tt'` | 9849344 |
-| satdet at tt | 10 | `make mismatch SEED=7 SETS='rows_satdet_tt'` | 2780a79-dirty |
+| satdet at tt | 10 | `make mismatch SEED=7 SETS='threshold_tt step_5mv_tt step_5mv_ff_hot idle_tt idle_ss_cold rows_satdet_tt'` | 20de81d |
 
 ## 2. Threshold
 
@@ -58,7 +58,7 @@ stretch starts with the supply ramp, so MODE_HI's rise with the supply is an edg
 | Set | Samples | Met | Still moving | Settled late | Last edge (us) | Runs failed |
 |---|---|---|---|---|---|---|
 | idle flag at tt | 10 | 10 | 0 | 0 | 0.05 | 0 |
-| idle flag at ss_cold | 9 | 3 | 0 | 0 | 0.05 | 6 |
+| idle flag at ss_cold | 10 | 10 | 0 | 0 | 0.05 | 0 |
 
 ## 5. Every other row at tt
 
@@ -79,8 +79,8 @@ samples whose figure meets the row's limit.
 | startup | startup.time_us | at most 10 | 10 of 10 | 0 | 0 | 0 | 0 | 10 of 10 |
 | test_path | amp_ac.test_path_error_db | at least -0.5, at most 0.5 | 10 of 10 | 0.01561 | 0.103 | -0.1483 | 0.1284 | 10 of 10 |
 | hys_step | amp_ac.amp_i_hys_step_db | at least 1.2, at most 1.5 | 10 of 10 | 1.401 | 0.0158 | 1.384 | 1.432 | 10 of 10 |
-| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.592 | 0.849 | 2.362 | 4.678 | 7 of 10 |
-| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.59 | 0.912 | 22.38 | 24.77 | 10 of 10 |
+| vsat_margin | satdet.vsat_margin_db | at least 3 | 10 of 10 | 3.902 | 0.102 | 3.717 | 4.069 | 10 of 10 |
+| sat_hysteresis | satdet.sat_hys_mv | at least 10 | 10 of 10 | 23.24 | 0.985 | 21.88 | 24.64 | 10 of 10 |
 
 ## 6. Failures
 
@@ -88,12 +88,6 @@ The samples below failed or decided wrongly.
 
 | Set | Sample | Failure |
 |---|---|---|
-| idle_ss_cold | ss_cold_sample_70002 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
-| idle_ss_cold | ss_cold_sample_70005 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
-| idle_ss_cold | ss_cold_sample_70006 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
-| idle_ss_cold | ss_cold_sample_70007 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
-| idle_ss_cold | ss_cold_sample_70008 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
-| idle_ss_cold | ss_cold_sample_70009 | no figure idle_ok, late_edges_1, late_edges_2, late_edges_3, late_edges_4, last_edge_us_1, last_edge_us_2, last_edge_us_3, last_edge_us_4 |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70001 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70003 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70004 | wrong decision: lo_ok |
@@ -102,6 +96,3 @@ The samples below failed or decided wrongly.
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70008 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70009 | wrong decision: lo_ok |
 | step_2p5mv_tt | tt_carrier_0.0025_sample_70010 | wrong decision: lo_ok |
-| rows_satdet_tt | tt_sample_70002 | misses vsat_margin |
-| rows_satdet_tt | tt_sample_70008 | misses vsat_margin |
-| rows_satdet_tt | tt_sample_70010 | misses vsat_margin |
