@@ -44,14 +44,15 @@ voltage.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ce44761
+The figures below come from one run of `.ci/run` on a clean clone of commit 007f5f8
 (`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-22). That
-run ended in SIGNOFF PASS for the channel, with every binding row met and all four planted faults
-caught, and in SIGNOFF PASS for the core. It took 1382 s on 8 cores and 131.6 CPU minutes. The
-sensitivity stretch row is printed as missed and gates nothing. The table gives each row's worst
-figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
-spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, and
-ratio_mismatch the sigma of 30 samples at tt.
+run ended in SIGNOFF PASS for the channel, with every row met and all four planted faults
+caught, and in SIGNOFF PASS for the core. The sensitivity stretch row is printed as missed and
+gates nothing. The table gives each row's worst figure at each corner. tools/results_table.py
+wrote it from that run's spec/table.md and spec/values.csv. The offset row is the 3-sigma range
+of 30 mismatch samples at tt, the amp_offset rows the 3-sigma ranges of 30 samples at tt and at
+ss_cold, and ratio_mismatch the sigma of 30 samples at tt. Commits after 007f5f8 change only
+documents and tables.
 
 as_core is drawn, and every bench that contains it simulated Magic's extraction of the layout
 (capacitance only), while the other blocks are schematics with junction areas and estimated wire
@@ -61,33 +62,35 @@ common-mode loop in the schematic of as_preamp, so its figure is schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| threshold | at least -11, at most -7 | -9.094 | -8.719 | -9.281 | dB | schematic, extracted core | met on the schematic |
+| threshold | at least -11, at most -7 | -8.906 | -8.531 | -9.281 | dB | schematic, extracted core | met on the schematic |
 | decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
-| rejection | at least 30 | 43.67 | 40.14 | 43.97 | dB | schematic, extracted core | met on the schematic |
+| rejection | at least 30 | 43.9 | 40.42 | 44.16 | dB | schematic, extracted core | met on the schematic |
 | settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
-| power | at most 2.5 | 1.672 |  |  | mW | schematic, extracted core | met on the schematic |
-| model_agreement |  | 0.1562 |  |  | dB | schematic, extracted core |  |
-| threshold_model | at least -11, at most -7 | -8.891 |  |  | dB | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.703 |  |  | mW | schematic, extracted core | met on the schematic |
+| model_agreement |  | 0.2188 |  |  | dB | schematic, extracted core |  |
+| threshold_model | at least -11, at most -7 | -8.766 |  |  | dB | schematic, extracted core | met on the schematic |
 | function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
-| stability | at least 45 | 53.49 | 54.7 | 54.11 | deg | schematic | met on the schematic |
-| startup | at most 10 | 0 | 0.1976 | 0 | us | schematic | met on the schematic |
+| stability | at least 45 | 54.58 | 56.16 | 55.16 | deg | schematic | met on the schematic |
+| startup | at most 10 | 0 | 0.05796 | 0 | us | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_routed | at most 0 | 0 |  |  |  | configured | met |
 | flow_slack | at least 0 | 0.213 |  |  | ns | configured | met |
-| sensitivity | at most 2.5 | 3.626 | 2.985 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
-| hysteresis | at least 0.5, at most 3 | 1.875 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
+| sensitivity | at most 2.5 | 3.626 | 3.326 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
+| hysteresis | at least 0.5, at most 3 | 1.688 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
 | saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
-| vsat_margin | at least 3 | 3.896 | 3.634 | 3.718 | dB | schematic | met on the schematic |
-| sat_hysteresis | at least 10 | 23.06 | 18.81 | 27.37 | mV | schematic | met on the schematic |
-| test_path | at least -0.5, at most 0.5 | 0.0114 | 0.01065 | 0.01255 | dB | schematic | met on the schematic |
-| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.415 | 1.348 | dB | schematic | met on the schematic |
-| ratio_mismatch | at most 0.333 | 0.1935 |  |  | dB | schematic | met on the schematic |
+| vsat_margin | at least 3 | 3.895 | 4.083 | 3.69 | dB | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.09 | 20.3 | 27.24 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.01092 | 0.01018 | 0.01201 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.416 | 1.344 | dB | schematic | met on the schematic |
+| ratio_mismatch | at most 0.333 | 0.225 |  |  | dB | schematic | met on the schematic |
+| amp_offset_s | at least -100, at most 100 | -20.9 to 11.62 | -43.7 to 37.86 |  | mV | schematic | met on the schematic |
+| amp_offset_i | at least -100, at most 100 | -26.73 to 15.18 | -29.1 to 16.36 |  | mV | schematic | met on the schematic |
 
 The sensitivity stretch row is missed. Its figure is now the carrier floor of the idle flag,
 below which MODE_HI is held high as the safe mode (notes/logic-idle-oscillation.md). It stands in
@@ -99,24 +102,32 @@ outputs of 0.53 to 0.58 mV on the extracted core (at most 1 mV). Its area is 357
 doc/core_layout.png shows it: the hold-capacitor array with dummy columns, the follower quad and
 the two bleed stacks, and the preamplifier's pairs in ABBA groups with dummies.
 
-Both planted faults fail their rows in that run. tests/faults/lpf_bridge_crossed.patch
+The four planted faults fail their rows in that run (section 5). tests/faults/lpf_bridge_crossed.patch
 cross-wires the filter's bridging capacitors and fails the rejection row. The layout fault
 tests/faults/core_load_link.patch links two segments of a preamplifier load in the layout
 script, and the offset row on the extracted core fails.
 
 The corners and crossings are in doc/corners.md (make corners, commit 42f5c66, the same circuit
-as 6505532). Every row that those benches judge is met at all eight corners. The closest are the
-threshold at -8.34 dB at ff_hot_lowv (ff, 1.62 V, 85 C, passives high), vsat_margin at 3.06 dB at
-the same crossing, and rejection at 34.8 dB at the lowest RC (tt_cold_rclow). The mismatch
-samples are in doc/mismatch.md (make mismatch SEED=7, the circuit of 6505532). Over 10 samples
-at tt the threshold's mean is -9.08 dB with a sigma of 0.21 dB, -9.69 to -8.46 dB at 3 sigma.
-Every one of 20 samples at 5 mV decided right at tt and at ff_hot. At 2.5 mV, 2 of 10 samples
-decided right, and the other 8 held MODE_HI at -3 dB because the carrier lies under their
-idle floor. The sensitivity is therefore 3.0 to 3.7 mV on the nominal circuit, and the floor
-moves with mismatch. Every other row was also run over 4 to 10 samples at tt (make mismatch,
-section 4 of doc/mismatch.md, schematic with the extracted core). Each sample met every row but
-vsat_margin, which 3 of 10 samples miss (least 2.36 dB, sigma 0.85 dB), so it stands in
-signoff/pending. Each table names the commit and command that made it.
+as 6505532). That run predates the offset loop of as_amp and the VSAT loop of as_satdet and was
+not repeated on them. Every row that those benches judged was met at all eight corners. The
+closest were the threshold at -8.34 dB at ff_hot_lowv (ff, 1.62 V, 85 C, passives high),
+vsat_margin at 3.06 dB at the same crossing, and rejection at 34.8 dB at the lowest RC
+(tt_cold_rclow). A block deck of as_bias and as_satdet puts the new VSAT 8 mV higher at
+ff_hot_lowv than before (notes/satdet-vsat-mismatch.md).
+
+The mismatch samples are in doc/mismatch.md (make mismatch SEED=7, schematic with the extracted
+core). The threshold, 5 mV, idle and satdet sets were run on 20de81d, which holds both loops;
+the later commits split as_satdet's ports for the stability bench and change no device. Over
+10 samples at tt the threshold's mean is -9.00 dB with a sigma of 0.18 dB, -9.55 to -8.45 dB at
+3 sigma. Every one of 20 samples at 5 mV decided right at tt and at ff_hot. The idle bench held
+MODE_HI high with no late edge in every one of 10 samples at tt and 10 at ss_cold. vsat_margin
+is met by all 10 satdet samples at tt (least 3.72 dB, sigma 0.10 dB), against 3 of 10 under
+3 dB before the VSAT loop. The 2.5 mV set and the other rows' sets were not run again, so they
+name the earlier commits that made them: at 2.5 mV, 2 of 10 samples decided right and 8 held
+MODE_HI under their idle floor, so the sensitivity is 3.3 to 3.7 mV on the nominal circuit and
+the floor moves with mismatch. The tester table (doc/tester.md, make tester STEP=all at
+a6a31f8) was not run again on the two loops. Each table names the commit and command that
+made it.
 
 ## 3. Design notes
 
@@ -185,12 +196,13 @@ for each of them and stops if one is missing.
 off until it ends in SIGNOFF PASS.
 
 CI runs `.ci/run`, which installs pytest, checks for the tools above, runs `make check` with an
-empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone of commit
-15ff53b on an otherwise idle 8-core machine it took 1092 s and 132 CPU minutes, and ended in
-SIGNOFF OPEN for the channel (the six rows of the model and the logic) and SIGNOFF PASS for the
-core. On a clean clone of commit ce44761, with the model, logic and flow benches and four faults,
-it took 1382 s and 131.6 CPU minutes on 8 cores and ended in SIGNOFF PASS for both; on a clean
-clone of e491b23 (documents changed only) it took 1476 s and 140.7 CPU minutes, again SIGNOFF PASS. On a 2-core machine the same CPU time comes to about 70 minutes.
+empty HOME and prints signoff/pending, its wall time and its CPU time. On a clean clone of
+007f5f8, with the offset loop, the VSAT loop and the 60 amp_offset samples, it ended in SIGNOFF
+PASS for both configurations in 2559 s and 192.7 CPU minutes, on an 8-core machine that a
+mismatch run shared for its first 35 minutes, so that wall time is not the figure of an idle
+machine. Earlier runs on an idle machine took 1382 s and 131.6 CPU minutes (ce44761) and 1476 s
+and 140.7 CPU minutes (e491b23). On a 2-core machine the CPU time of 007f5f8 comes to about
+100 minutes.
 
 ## 5. Benches
 

@@ -1,4 +1,4 @@
-# run: the CI run (.ci/run) of a clean clone of commit ce44761 on 2026-12-22, signoff run signoff/alarmsense.toml and signoff/core.toml
+# run: the clean-clone .ci/run of 007f5f8 (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-22)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
