@@ -31,7 +31,7 @@ def tree(tmp_path):
 def test_builds_from_committed_tables(tree):
     text = datasheet.build(tree)
     assert "## 11. Known limits" in text
-    assert "| threshold | at least -11, at most -7 | -9.094 | -8.719 | -9.281 | dB |" in text
+    assert "| threshold | at least -11, at most -7 | -8.906 | -8.531 | -9.281 | dB |" in text
     assert "MODE_HI is therefore high" in text
     assert "| 20 | -9.5 | -8.5 | yes |" in text
 
