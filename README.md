@@ -200,7 +200,9 @@ empty HOME and prints signoff/pending, its wall time and its CPU time. On a clea
 007f5f8, with the offset loop, the VSAT loop and the 60 amp_offset samples, it ended in SIGNOFF
 PASS for both configurations in 2559 s and 192.7 CPU minutes, on an 8-core machine that a
 mismatch run shared for its first 35 minutes, so that wall time is not the figure of an idle
-machine. Earlier runs on an idle machine took 1382 s and 131.6 CPU minutes (ce44761) and 1476 s
+machine. A second clean clone, of 7fb4052 (the same circuit and tables, before the sign-off
+tables were copied), ended the same way on the idle machine in 1702 s and 170.1 CPU minutes.
+Earlier runs on an idle machine took 1382 s and 131.6 CPU minutes (ce44761) and 1476 s
 and 140.7 CPU minutes (e491b23). On a 2-core machine the CPU time of 007f5f8 comes to about
 100 minutes.
 
