@@ -4,8 +4,12 @@
 `timescale 1ns / 1ps
 
 module as_logic #(
-    parameter int DEBOUNCE = 4,
-    parameter int HOLDOFF  = 128
+    parameter int DEBOUNCE   = 4,
+    parameter int HOLDOFF    = 128,
+    parameter int IDLE_DWELL = 16,
+    parameter int RELEASE    = 64,
+    parameter int SAT_WINDOW = 16,
+    parameter int SAT_COUNT  = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -97,35 +101,100 @@ module as_logic #(
         end
     end
 
-    // ---- saturation and idle flags -----------------------------------------
-    // A flag sets on the first high sample and clears after DEBOUNCE low ones, so a
-    // detector level near VSAT or VMIN cannot toggle MODE_HI at the clock rate.
-    logic [2:0]    flag_raw, flag;
-    logic [CW-1:0] flag_count [3];
+    // ---- saturation flags --------------------------------------------------
+    // A flag sets on a high sample once SAT_COUNT of the last SAT_WINDOW samples were
+    // high, and clears after DEBOUNCE low ones, so a detector level near VSAT cannot
+    // toggle MODE_HI at the clock rate.
+    localparam int SW = $clog2(SAT_WINDOW + 1);
+    logic [1:0]            sat_raw, sat_flag;
+    logic [SAT_WINDOW-1:0] sat_history [2];
+    logic [CW-1:0]         sat_low [2];
 
-    assign flag_raw  = {idle_s, sat_i_s, sat_s_s};
-    assign idle_flag = flag[2];
+    assign sat_raw = {sat_i_s, sat_s_s};
+
+    function automatic logic [SW-1:0] ones(input logic [SAT_WINDOW-1:0] bits);
+        ones = '0;
+        for (int k = 0; k < SAT_WINDOW; k++) ones += SW'(bits[k]);
+    endfunction
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            flag          <= '0;
-            flag_count[0] <= '0;
-            flag_count[1] <= '0;
-            flag_count[2] <= '0;
+            sat_flag       <= '0;
+            sat_history[0] <= '0;
+            sat_history[1] <= '0;
+            sat_low[0]     <= '0;
+            sat_low[1]     <= '0;
         end else begin
-            for (int path = 0; path < 3; path++) begin
-                if (flag_raw[path]) begin
-                    flag[path]       <= 1'b1;
-                    flag_count[path] <= '0;
-                end else if (flag[path]) begin
-                    if (flag_count[path] == CW'(DEBOUNCE - 1)) begin
-                        flag[path]       <= 1'b0;
-                        flag_count[path] <= '0;
+            for (int path = 0; path < 2; path++) begin
+                sat_history[path] <= {sat_history[path][SAT_WINDOW-2:0], sat_raw[path]};
+                if (sat_raw[path]) begin
+                    sat_low[path] <= '0;
+                    if (ones({sat_history[path][SAT_WINDOW-2:0], 1'b1}) >= SW'(SAT_COUNT))
+                        sat_flag[path] <= 1'b1;
+                end else if (sat_flag[path]) begin
+                    if (sat_low[path] == CW'(DEBOUNCE - 1)) begin
+                        sat_flag[path] <= 1'b0;
+                        sat_low[path]  <= '0;
                     end else begin
-                        flag_count[path] <= flag_count[path] + 1'b1;
+                        sat_low[path] <= sat_low[path] + 1'b1;
                     end
                 end
             end
+        end
+    end
+
+    // ---- idle flag ---------------------------------------------------------
+    // The flag sets only after IDLE_DWELL high samples in a row, so the envelope nulls
+    // of a small carrier pass, and clears after DEBOUNCE low ones.
+    localparam int IW = $clog2(IDLE_DWELL);
+    logic [IW-1:0] idle_high;
+    logic [CW-1:0] idle_low;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            idle_flag <= 1'b0;
+            idle_high <= '0;
+            idle_low  <= '0;
+        end else if (idle_s) begin
+            idle_low <= '0;
+            if (idle_high == IW'(IDLE_DWELL - 1))
+                idle_flag <= 1'b1;
+            else
+                idle_high <= idle_high + 1'b1;
+        end else begin
+            idle_high <= '0;
+            if (!idle_flag)
+                idle_low <= '0;
+            else if (idle_low == CW'(DEBOUNCE - 1)) begin
+                idle_flag <= 1'b0;
+                idle_low  <= '0;
+            end else begin
+                idle_low <= idle_low + 1'b1;
+            end
+        end
+    end
+
+    // ---- release dwell -----------------------------------------------------
+    // MODE_HI rises on any cause at once but falls only after every cause has stayed
+    // clear for RELEASE samples, which bounds its edge rate on signals with an envelope.
+    localparam int RW = $clog2(RELEASE);
+    logic          cause;
+    logic [RW-1:0] clear;
+    logic          released;
+
+    assign cause = !decided | dec | (|sat_flag) | idle_flag | q_hi_s;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            clear    <= '0;
+            released <= 1'b0;
+        end else if (cause) begin
+            clear    <= '0;
+            released <= 1'b0;
+        end else if (clear == RW'(RELEASE - 1)) begin
+            released <= 1'b1;
+        end else begin
+            clear <= clear + 1'b1;
         end
     end
 
@@ -137,7 +206,7 @@ module as_logic #(
             tsel     <= 1'b0;
             test_out <= '0;
         end else begin
-            mode_hi  <= !decided | dec | (|flag) | q_hi_s;
+            mode_hi  <= cause | !released;
             hys      <= dec | idle_flag;
             tsel     <= tm_s;
             test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
