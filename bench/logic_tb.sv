@@ -3,11 +3,21 @@
 // ============================================================================
 `timescale 1ns / 1ps
 
-module logic_tb;
+module logic_tb #(
+    parameter int IDLE_DWELL = 16,
+    parameter int RELEASE    = 64,
+    parameter int SAT_WINDOW = 16,
+    parameter int SAT_COUNT  = 1
+);
 
-    localparam int  HOLDOFF  = 128;
-    localparam int  DEBOUNCE = 4;
-    localparam real PERIOD   = 100.0;
+    localparam int  HOLDOFF    = 128;
+    localparam int  DEBOUNCE   = 4;
+    localparam real PERIOD     = 100.0;
+    localparam real RELEASE_US = RELEASE * PERIOD / 1000.0;
+    localparam real DWELL_US   = IDLE_DWELL * PERIOD / 1000.0;
+
+    // clocks a direct-drive pin is held high, enough for every flag to set
+    localparam int  HOLD       = IDLE_DWELL + SAT_WINDOW + SAT_COUNT + 8;
 
     // ---- clock, reset and pins -------------------------------------------------
     // Rising edges fall at 50 ns + k * PERIOD. Stimuli move between edges.
@@ -38,7 +48,10 @@ module logic_tb;
     assign sat_i = direct ? sat_i_drive : model_sat_i;
     assign idle  = direct ? idle_drive  : model_idle;
 
-    as_logic #(.DEBOUNCE(DEBOUNCE), .HOLDOFF(HOLDOFF)) dut (
+    as_logic #(
+        .DEBOUNCE(DEBOUNCE), .HOLDOFF(HOLDOFF), .IDLE_DWELL(IDLE_DWELL),
+        .RELEASE(RELEASE), .SAT_WINDOW(SAT_WINDOW), .SAT_COUNT(SAT_COUNT)
+    ) dut (
         .clk, .rst_n, .cmp, .sat_s, .sat_i, .idle, .q_hi, .tm,
         .mode_hi, .hys, .tsel, .test_out
     );
@@ -52,8 +65,11 @@ module logic_tb;
     // ---- reference cycle model -----------------------------------------------------
     // Written from the specified behaviour: two-flop synchronisers, a reset released two
     // clocks after RST_N rises, a hold-off of HOLDOFF clocks with MODE_HI held one
-    // debounce longer, DEC after DEBOUNCE equal samples, flags high while any of the last
-    // DEBOUNCE samples is high, and registered outputs.
+    // debounce longer, DEC after DEBOUNCE equal samples, the idle flag after IDLE_DWELL
+    // high samples in a row, a SAT flag on a high sample once SAT_COUNT of the last
+    // SAT_WINDOW samples were high, both flags cleared by DEBOUNCE low samples in a row,
+    // MODE_HI released once every cause has been clear for RELEASE samples, and
+    // registered outputs.
     typedef struct packed {
         logic idle, tm, q_hi, sat_i, sat_s, cmp;
     } pins_t;
@@ -64,6 +80,10 @@ module logic_tb;
     logic [5:0] pin_queue[$];
     logic [5:0] used_queue[$];
     logic       window_ok[$];
+    logic [1:0] sat_history[$];
+    int         sat_low_run[2];
+    int         idle_high_run, idle_low_run;
+    int         clear_run;
     logic       dec_ref, idle_ref;
     logic [1:0] sat_ref;
     logic       exp_mode_hi = 1'b1, exp_hys = 1'b0, exp_tsel = 1'b0;
@@ -76,13 +96,19 @@ module logic_tb;
         pin_queue.delete();
         used_queue.delete();
         window_ok.delete();
-        dec_ref       = 1'b0;
-        idle_ref      = 1'b0;
-        sat_ref       = 2'b00;
-        exp_mode_hi   = 1'b1;
-        exp_hys       = 1'b0;
-        exp_tsel      = 1'b0;
-        exp_test_out  = 3'b000;
+        sat_history.delete();
+        sat_low_run[0] = 0;
+        sat_low_run[1] = 0;
+        idle_high_run  = 0;
+        idle_low_run   = 0;
+        clear_run      = 0;
+        dec_ref        = 1'b0;
+        idle_ref       = 1'b0;
+        sat_ref        = 2'b00;
+        exp_mode_hi    = 1'b1;
+        exp_hys        = 1'b0;
+        exp_tsel       = 1'b0;
+        exp_test_out   = 3'b000;
     endtask
 
     initial reference_reset();
@@ -90,8 +116,10 @@ module logic_tb;
     always @(negedge rst_n) reference_reset();
 
     always @(posedge clk) begin
-        pins_t now, used, entry;
-        logic  ready_before, decided_before, all_equal, any_idle, any_sat_s, any_sat_i;
+        pins_t      now, used, entry;
+        logic [1:0] sat_entry;
+        logic       ready_before, decided_before, cause, all_equal, high;
+        int         high_count;
 
         now = {idle, tm, q_hi, sat_i, sat_s, cmp};
         if (!rst_n) begin
@@ -109,10 +137,12 @@ module logic_tb;
             decided_before = (edge_count - 1) >= HOLDOFF + DEBOUNCE;
 
             // outputs from the state before this edge
-            exp_mode_hi  = !decided_before | dec_ref | idle_ref | (|sat_ref) | used.q_hi;
+            cause        = !decided_before | dec_ref | idle_ref | (|sat_ref) | used.q_hi;
+            exp_mode_hi  = cause || clear_run < RELEASE;
             exp_hys      = dec_ref | idle_ref;
             exp_tsel     = used.tm;
             exp_test_out = used.tm ? {used.sat_i, used.sat_s, used.cmp} : 3'b000;
+            clear_run    = cause ? 0 : clear_run + 1;
 
             // debounce window over this and the last DEBOUNCE - 1 edges
             used_queue.push_front(used);
@@ -123,23 +153,47 @@ module logic_tb;
             end
 
             all_equal = (used_queue.size() == DEBOUNCE);
-            any_idle  = 1'b0;
-            any_sat_s = 1'b0;
-            any_sat_i = 1'b0;
             foreach (used_queue[k]) begin
                 entry      = used_queue[k];
                 all_equal &= window_ok[k] && (entry.cmp == used.cmp);
-                any_idle  |= entry.idle;
-                any_sat_s |= entry.sat_s;
-                any_sat_i |= entry.sat_i;
             end
 
             if (idle_ref)
                 dec_ref = 1'b1;
             else if (all_equal && used.cmp != dec_ref)
                 dec_ref = used.cmp;
-            idle_ref = any_idle;
-            sat_ref  = {any_sat_i, any_sat_s};
+
+            // idle flag from its runs of high and low samples
+            if (used.idle) begin
+                idle_high_run++;
+                idle_low_run = 0;
+            end else begin
+                idle_low_run++;
+                idle_high_run = 0;
+            end
+            if (idle_high_run >= IDLE_DWELL)
+                idle_ref = 1'b1;
+            else if (idle_low_run >= DEBOUNCE)
+                idle_ref = 1'b0;
+
+            // SAT flags from the window of the last SAT_WINDOW samples
+            sat_history.push_front({used.sat_i, used.sat_s});
+            if (sat_history.size() > SAT_WINDOW) void'(sat_history.pop_back());
+            for (int path = 0; path < 2; path++) begin
+                high_count = 0;
+                foreach (sat_history[k]) begin
+                    sat_entry   = sat_history[k];
+                    high_count += sat_entry[path];
+                end
+                high = path ? used.sat_i : used.sat_s;
+                if (high) begin
+                    sat_low_run[path] = 0;
+                    if (high_count >= SAT_COUNT) sat_ref[path] = 1'b1;
+                end else begin
+                    sat_low_run[path]++;
+                    if (sat_low_run[path] >= DEBOUNCE) sat_ref[path] = 1'b0;
+                end
+            end
         end
     end
 
@@ -170,14 +224,72 @@ module logic_tb;
                            exp_mode_hi, exp_hys, exp_tsel, exp_test_out));
     end
 
-    // ---- MODE_HI edges -------------------------------------------------------------
-    int mode_edges;
-    always @(mode_hi) if (armed && rst_n) mode_edges++;
+    // ---- MODE_HI and HYS edges ---------------------------------------------------
+    // Each edge is stamped with the count of the rising clock edge it followed.
+    int clock_edges;
+    int mode_edges, mode_rise_at, mode_fall_at;
+    int hys_edges, hys_rise_at, hys_fall_at;
+    int model_idle_rises;
+
+    always @(posedge clk) clock_edges++;
+
+    always @(mode_hi) if (armed && rst_n) begin
+        mode_edges++;
+        if (mode_hi) mode_rise_at = clock_edges;
+        else         mode_fall_at = clock_edges;
+    end
+
+    always @(hys) if (armed && rst_n) begin
+        hys_edges++;
+        if (hys) hys_rise_at = clock_edges;
+        else     hys_fall_at = clock_edges;
+    end
+
+    always @(posedge model_idle) model_idle_rises++;
+
+    // ---- latencies of the direct-drive pins ------------------------------------------
+    // Clocks from a pin moved just after a rising edge to the MODE_HI edge it gives without
+    // the release dwell: two synchroniser flops, the flag or DEC where there is one, and the
+    // output flop. The idle flag holds DEC high, so with CMP low DEC clears one debounce
+    // after the flag does.
+    localparam int PIN_CMP = 0, PIN_SAT_S = 1, PIN_SAT_I = 2, PIN_IDLE = 3, PIN_Q_HI = 4;
+
+    function automatic int rise_latency(input int pin);
+        case (pin)
+            PIN_CMP:              return 3 + DEBOUNCE;
+            PIN_SAT_S, PIN_SAT_I: return 3 + SAT_COUNT;
+            PIN_IDLE:             return 3 + IDLE_DWELL;
+            default:              return 3;
+        endcase
+    endfunction
+
+    function automatic int clear_latency(input int pin);
+        case (pin)
+            PIN_CMP, PIN_SAT_S, PIN_SAT_I: return 3 + DEBOUNCE;
+            PIN_IDLE:                      return 3 + 2 * DEBOUNCE;
+            default:                       return 3;
+        endcase
+    endfunction
+
+    function automatic string pin_name(input int pin);
+        case (pin)
+            PIN_CMP:   return "CMP";
+            PIN_SAT_S: return "SAT_S";
+            PIN_SAT_I: return "SAT_I";
+            PIN_IDLE:  return "IDLE";
+            default:   return "Q_HI";
+        endcase
+    endfunction
 
     // ---- directed checks -------------------------------------------------------------
     task automatic expect_now(input logic value, input logic actual, input string what);
         checks++;
         if (actual !== value) fail($sformatf("%s is %b, expected %b", what, actual, value));
+    endtask
+
+    task automatic expect_equal(input int actual, input int value, input string what);
+        checks++;
+        if (actual != value) fail($sformatf("%s is %0d, expected %0d", what, actual, value));
     endtask
 
     // Waits for MODE_HI to reach a value within a time, and checks the wait's bounds.
@@ -200,6 +312,26 @@ module logic_tb;
             $display("%s: MODE_HI %b after %.2f us", what, value, taken);
     endtask
 
+    // Waits for the next MODE_HI edge and checks its value and its clock counted from mark.
+    task automatic expect_mode_edge(input logic value, input int mark, input int after,
+                                    input string what);
+        int edges_before, at;
+        edges_before = mode_edges;
+        fork
+            wait (mode_edges != edges_before);
+            wait (clock_edges >= mark + after + 8);
+        join_any
+        disable fork;
+        at = value ? mode_rise_at : mode_fall_at;
+        checks++;
+        if (mode_edges == edges_before || mode_hi !== value)
+            fail($sformatf("%s: no MODE_HI edge to %b within %0d clocks", what, value, after + 8));
+        else if (at - mark != after)
+            fail($sformatf("%s: MODE_HI %b after %0d clocks, expected %0d", what, value, at - mark, after));
+        else
+            $display("%s: MODE_HI %b after %0d clocks", what, value, at - mark);
+    endtask
+
     // Holds the inputs for a count of clocks and checks that MODE_HI never moves.
     task automatic expect_static(input int clocks, input logic value, input string what);
         int edges_before;
@@ -211,10 +343,33 @@ module logic_tb;
                            what, mode_edges - edges_before, mode_hi, value));
     endtask
 
+    // The same for MODE_HI and HYS together.
+    task automatic expect_quiet(input int clocks, input logic mode_value, input logic hys_value,
+                                input string what);
+        int mode_before, hys_before;
+        mode_before = mode_edges;
+        hys_before  = hys_edges;
+        repeat (clocks) @(negedge clk);
+        checks++;
+        if (mode_edges != mode_before || hys_edges != hys_before
+            || mode_hi !== mode_value || hys !== hys_value)
+            fail($sformatf("%s: %0d MODE_HI and %0d HYS edges, MODE_HI %b HYS %b, expected none and %b %b",
+                           what, mode_edges - mode_before, hys_edges - hys_before, mode_hi, hys,
+                           mode_value, hys_value));
+    endtask
+
+    // MODE_HI clocks high after a SAT pulse of a count of clocks: the flag sets on the
+    // SAT_COUNT-th high sample, clears after DEBOUNCE low ones, and MODE_HI follows it for
+    // RELEASE clocks more.
+    function automatic int sat_pulse_high(input int clocks);
+        return clocks >= SAT_COUNT ? clocks - SAT_COUNT + DEBOUNCE + RELEASE : 0;
+    endfunction
+
     // Drives a SAT pin high for a count of clocks and counts MODE_HI clocks high meanwhile.
-    task automatic sat_pulse(input logic path_i, input int clocks, input int expected, input string what);
-        int high;
-        high = 0;
+    task automatic sat_pulse(input logic path_i, input int clocks, input string what);
+        int high, expected;
+        high     = 0;
+        expected = sat_pulse_high(clocks);
         fork
             begin
                 after_edge();
@@ -223,7 +378,7 @@ module logic_tb;
                 #(PERIOD / 4.0);
                 if (path_i) sat_i_drive = 1'b0; else sat_s_drive = 1'b0;
             end
-            repeat (clocks + 16) begin
+            repeat (clocks + 16 + RELEASE) begin
                 @(negedge clk);
                 if (mode_hi === 1'b1) high++;
             end
@@ -238,6 +393,45 @@ module logic_tb;
         #(PERIOD / 4.0);
     endtask
 
+    task automatic set_pin(input int pin, input logic value);
+        case (pin)
+            PIN_CMP:   cmp_drive   = value;
+            PIN_SAT_S: sat_s_drive = value;
+            PIN_SAT_I: sat_i_drive = value;
+            PIN_IDLE:  idle_drive  = value;
+            default:   q_hi        = value;
+        endcase
+    endtask
+
+    // Moves a pin after the next rising edge and gives the count of that edge.
+    task automatic drive(input int pin, input logic value, output int mark);
+        after_edge();
+        mark = clock_edges;
+        set_pin(pin, value);
+    endtask
+
+    // Drives a pin with one bit of a pattern a sample, then low.
+    task automatic drive_bits(input int pin, input logic [63:0] bits, input int length,
+                              output int mark);
+        for (int k = 0; k < length; k++) begin
+            after_edge();
+            if (k == 0) mark = clock_edges;
+            set_pin(pin, bits[k]);
+        end
+        after_edge();
+        set_pin(pin, 1'b0);
+    endtask
+
+    // SAT_COUNT single high samples, the first and the last span - 1 samples apart.
+    task automatic sat_spread(input int span, output logic [63:0] bits, output int last);
+        bits = '0;
+        last = 0;
+        for (int k = 0; k < SAT_COUNT; k++) begin
+            last = (SAT_COUNT == 1) ? 0 : (k * (span - 1) + (SAT_COUNT - 1) / 2) / (SAT_COUNT - 1);
+            bits[last] = 1'b1;
+        end
+    endtask
+
     task automatic cmp_pulse(input logic value, input int clocks);
         after_edge();
         cmp_drive = value;
@@ -246,7 +440,90 @@ module logic_tb;
         cmp_drive = !value;
     endtask
 
-    task automatic reset_pulse(input real low_ns, input real release_offset_ns);
+    // A cause cleared and back on the last clock of the release dwell leaves MODE_HI high
+    // with no edge. Back one clock later, MODE_HI drops for exactly one clock. Cleared for
+    // good, MODE_HI falls exactly RELEASE clocks after its release without the dwell.
+    task automatic release_case(input int pin);
+        int    mark, back, gap, mode_before, hys_before;
+        string name;
+
+        // A pin low for gap samples leaves its cause clear for exactly RELEASE samples.
+        name       = pin_name(pin);
+        gap        = RELEASE + clear_latency(pin) - rise_latency(pin);
+        hys_before = hys_edges;
+
+        drive(pin, 1'b1, mark);
+        expect_mode_edge(1'b1, mark, rise_latency(pin), {name, " raised"});
+        repeat (HOLD) @(negedge clk);
+
+        // back on the last clock of the dwell
+        mode_before = mode_edges;
+        drive(pin, 1'b0, mark);
+        repeat (gap - 1) @(posedge clk);
+        drive(pin, 1'b1, back);
+        repeat (rise_latency(pin) + 8) @(negedge clk);
+        expect_equal(back - mark, gap, {name, " low, clocks"});
+        checks++;
+        if (mode_edges != mode_before || mode_hi !== 1'b1)
+            fail($sformatf("%s back on the last clock of the dwell: %0d MODE_HI edges, expected none",
+                           name, mode_edges - mode_before));
+        repeat (HOLD) @(negedge clk);
+
+        // back one clock after the dwell
+        mode_before = mode_edges;
+        drive(pin, 1'b0, mark);
+        repeat (gap) @(posedge clk);
+        drive(pin, 1'b1, back);
+        repeat (rise_latency(pin) + 8) @(negedge clk);
+        checks++;
+        if (mode_edges - mode_before != 2 || mode_hi !== 1'b1)
+            fail($sformatf("%s back one clock after the dwell: %0d MODE_HI edges, expected 2",
+                           name, mode_edges - mode_before));
+        else if (mode_fall_at - mark != clear_latency(pin) + RELEASE
+                 || mode_rise_at - mode_fall_at != 1)
+            fail($sformatf("%s back one clock late: MODE_HI low from clock %0d for %0d, expected %0d for 1",
+                           name, mode_fall_at - mark, mode_rise_at - mode_fall_at,
+                           clear_latency(pin) + RELEASE));
+        repeat (HOLD) @(negedge clk);
+
+        // cleared for good
+        drive(pin, 1'b0, mark);
+        expect_mode_edge(1'b0, mark, clear_latency(pin) + RELEASE, {name, " cleared"});
+        if (pin == PIN_CMP || pin == PIN_IDLE)
+            expect_equal(mode_fall_at - hys_fall_at, RELEASE, {name, " cleared, clocks from the HYS fall"});
+        else
+            expect_equal(hys_edges - hys_before, 0, {name, " HYS edges"});
+        repeat (20) @(negedge clk);
+    endtask
+
+    // A set flag, DEBOUNCE - 1 low samples and one high sample: the high sample restarts the
+    // count of low ones, so the flag clears DEBOUNCE samples after it.
+    task automatic restart_case(input int pin, input int run);
+        logic [63:0] bits;
+        int          mark, mode_before, hys_before, last;
+        string       what;
+
+        what        = {pin_name(pin), " with a high sample in its low run"};
+        bits        = '0;
+        last        = run + DEBOUNCE - 1;
+        bits[last]  = 1'b1;
+        for (int k = 0; k < run; k++) bits[k] = 1'b1;
+        mode_before = mode_edges;
+        hys_before  = hys_edges;
+        drive_bits(pin, bits, last + 1, mark);
+        repeat (clear_latency(pin) + RELEASE + 8) @(negedge clk);
+        expect_equal(mode_edges - mode_before, 2, {what, ", MODE_HI edges"});
+        expect_equal(mode_rise_at - mark, rise_latency(pin), {what, ", clock of the MODE_HI rise"});
+        expect_equal(mode_fall_at - mark, last + 1 + clear_latency(pin) + RELEASE,
+                     {what, ", clock of the MODE_HI fall"});
+        if (pin == PIN_IDLE)
+            expect_equal(mode_fall_at - hys_fall_at, RELEASE, {what, ", clocks from the HYS fall"});
+        else
+            expect_equal(hys_edges - hys_before, 0, {what, ", HYS edges"});
+        repeat (20) @(negedge clk);
+    endtask
+
+    task automatic reset_pulse(input real low_ns, input real release_offset_ns, output int mark);
         // asserted between edges; released release_offset_ns from a rising edge
         after_edge();
         rst_n = 1'b0;
@@ -262,20 +539,34 @@ module logic_tb;
             #(PERIOD + release_offset_ns);
         end
         rst_n = 1'b1;
+        mark  = clock_edges;
     endtask
 
     // ---- sequence ----------------------------------------------------------------------
     initial begin
-        int edges_before;
+        int          edges_before, hys_before, idle_before, mark, last;
+        logic [63:0] bits;
+        realtime     start;
+        real         faded_mv, short_null_ns, long_null_ns;
+        string       what;
 
         $timeformat(-9, 1, " ns", 0);
-        // power-on reset with the carrier at -3 dB; the hold-off releases MODE_HI
+        $display("logic_tb: IDLE_DWELL %0d, RELEASE %0d, SAT_WINDOW %0d, SAT_COUNT %0d",
+                 IDLE_DWELL, RELEASE, SAT_WINDOW, SAT_COUNT);
+
+        // The directed cases assume an empty SAT window whenever a cause returns, and fit
+        // each pattern in 64 samples.
+        if (RELEASE + DEBOUNCE - SAT_COUNT < SAT_WINDOW || SAT_COUNT > SAT_WINDOW
+            || IDLE_DWELL < 8 || IDLE_DWELL + DEBOUNCE > 64 || SAT_WINDOW >= 64)
+            $fatal(1, "logic_tb: the directed cases do not cover these parameters");
+
+        // power-on reset with the carrier at -3 dB; MODE_HI falls a release dwell after the hold-off
         #(10 * PERIOD);
         @(posedge clk);
         #(PERIOD / 4.0);
         rst_n = 1'b1;
-        expect_mode_within(1'b0, (HOLDOFF + DEBOUNCE) * PERIOD / 1000.0,
-                           (HOLDOFF + DEBOUNCE + 4) * PERIOD / 1000.0, "hold-off from power-on");
+        mark  = clock_edges;
+        expect_mode_edge(1'b0, mark, 3 + HOLDOFF + DEBOUNCE + RELEASE, "hold-off from power-on");
         expect_static(200, 1'b0, "20 mV at -3 dB");
 
         // C-I steps both ways
@@ -284,7 +575,7 @@ module logic_tb;
         #2000.0;
         expect_now(1'b1, hys, "HYS at -15 dB");
         ci_db = -3.0;
-        expect_mode_within(1'b0, 1.0, 20.0, "step -15 to -3 dB");
+        expect_mode_within(1'b0, 1.0 + RELEASE_US, 20.0 + RELEASE_US, "step -15 to -3 dB");
         #2000.0;
         expect_now(1'b0, hys, "HYS at -3 dB");
 
@@ -296,7 +587,7 @@ module logic_tb;
         ci_db = -8.0;
         expect_static(300, 1'b1, "-8 dB after -15 dB");
         ci_db = -3.0;
-        expect_mode_within(1'b0, 0.5, 20.0, "step -8 to -3 dB");
+        expect_mode_within(1'b0, 0.5 + RELEASE_US, 20.0 + RELEASE_US, "step -8 to -3 dB");
 
         // saturation: 40 mV at -10 dB sets both flags, read on TEST_OUT in test mode
         carrier_mv = 40.0;
@@ -315,17 +606,50 @@ module logic_tb;
         expect_now(1'b0, tsel, "TSEL with TM low");
         carrier_mv = 20.0;
         ci_db      = -3.0;
-        expect_mode_within(1'b0, 0.5, 20.0, "40 mV at -10 dB to 20 mV at -3 dB");
+        expect_mode_within(1'b0, 0.5 + RELEASE_US, 20.0 + RELEASE_US, "40 mV at -10 dB to 20 mV at -3 dB");
 
         // no usable carrier: the idle flag holds MODE_HI and HYS high
         carrier_mv = 1.0;
-        expect_mode_within(1'b1, 0.2, 4.0, "1 mV carrier");
+        expect_mode_within(1'b1, 0.2 + DWELL_US, 4.0 + DWELL_US, "1 mV carrier");
         expect_static(500, 1'b1, "1 mV carrier held");
         expect_now(1'b1, hys, "HYS with the idle flag");
         carrier_mv = 0.0;
         expect_static(500, 1'b1, "no signal held");
         carrier_mv = 20.0;
-        expect_mode_within(1'b0, 0.2, 20.0, "no signal to 20 mV at -3 dB");
+        expect_mode_within(1'b0, 0.2 + RELEASE_US, 20.0 + RELEASE_US, "no signal to 20 mV at -3 dB");
+        #2000.0;
+
+        // Envelope nulls of a 5 mV carrier at -3 dB, the case whose idle flag followed the
+        // nulls, with both tones fading by 10 dB (alarmsense architecture, section 12,
+        // Signals with an envelope). Nulls shorter than the idle dwell leave MODE_LO and HYS
+        // alone, a longer one sets the idle flag.
+        faded_mv      = 5.0 * 10.0 ** (-10.0 / 20.0);
+        short_null_ns = (IDLE_DWELL - 5) * PERIOD;
+        long_null_ns  = (IDLE_DWELL + 10) * PERIOD;
+        carrier_mv    = 5.0;
+        expect_quiet(100, 1'b0, 1'b0, "5 mV at -3 dB");
+        idle_before  = model_idle_rises;
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        repeat (10) begin
+            carrier_mv = faded_mv;
+            #(short_null_ns);
+            carrier_mv = 5.0;
+            #(5000.0);
+        end
+        expect_equal(model_idle_rises - idle_before, 10, "IDLE pulses of the short nulls");
+        expect_equal(mode_edges - edges_before, 0, "MODE_HI edges over the short nulls");
+        expect_equal(hys_edges - hys_before, 0, "HYS edges over the short nulls");
+        expect_now(1'b0, mode_hi, "MODE_HI after the short nulls");
+
+        start      = $realtime;
+        carrier_mv = faded_mv;
+        expect_mode_within(1'b1, DWELL_US, long_null_ns / 1000.0, "null longer than the idle dwell");
+        expect_now(1'b1, hys, "HYS in the long null");
+        #(long_null_ns - ($realtime - start));
+        carrier_mv = 5.0;
+        expect_mode_within(1'b0, 0.5 + RELEASE_US, 3.0 + RELEASE_US, "5 mV back after the long null");
+        carrier_mv = 20.0;
         #2000.0;
 
         // ---- direct drive of the flags ----
@@ -343,7 +667,7 @@ module logic_tb;
         end
         edges_before = mode_edges;
         cmp_pulse(1'b1, DEBOUNCE);
-        repeat (12) @(negedge clk);
+        repeat (12 + RELEASE) @(negedge clk);
         checks++;
         if (mode_edges - edges_before != 2)
             fail($sformatf("CMP high for %0d clocks gave %0d MODE_HI edges, expected 2",
@@ -357,15 +681,46 @@ module logic_tb;
         end
         after_edge();
         cmp_drive = 1'b0;
-        expect_mode_within(1'b0, 0.5, 1.0, "CMP held low");
+        expect_mode_within(1'b0, 0.5 + RELEASE_US, 1.0 + RELEASE_US, "CMP held low");
         #1000.0;
 
-        // a SAT flag sets at once and clears after DEBOUNCE low samples
-        sat_pulse(1'b0, 1, DEBOUNCE, "SAT_S high for one clock");
-        sat_pulse(1'b1, 1, DEBOUNCE, "SAT_I high for one clock");
-        sat_pulse(1'b1, 5, 5 + DEBOUNCE - 1, "SAT_I high for five clocks");
+        // a SAT flag sets on its SAT_COUNT-th high sample and clears after DEBOUNCE low samples
+        sat_pulse(1'b0, 1, "SAT_S high for one clock");
+        sat_pulse(1'b1, 1, "SAT_I high for one clock");
+        sat_pulse(1'b1, 5, "SAT_I high for five clocks");
+        if (SAT_COUNT > 1) begin
+            sat_pulse(1'b0, SAT_COUNT - 1, "SAT_S high one clock short of the count");
+            sat_pulse(1'b1, SAT_COUNT - 1, "SAT_I high one clock short of the count");
+        end
+        sat_pulse(1'b0, SAT_COUNT, "SAT_S high for the count");
+        sat_pulse(1'b1, SAT_COUNT, "SAT_I high for the count");
 
-        // SAT toggling near VSAT gives one MODE_HI pulse, not one each clock
+        // SAT_COUNT single high samples set the flag on the last of them when they span
+        // exactly SAT_WINDOW samples, and nothing when they span one more
+        for (int pin = PIN_SAT_S; pin <= PIN_SAT_I; pin++) begin
+            for (int span = SAT_WINDOW; span <= SAT_WINDOW + 1; span++) begin
+                what = $sformatf("%s, %0d high samples over %0d", pin_name(pin), SAT_COUNT, span);
+                sat_spread(span, bits, last);
+                edges_before = mode_edges;
+                drive_bits(pin, bits, last + 1, mark);
+                repeat (DEBOUNCE + RELEASE + 12) @(negedge clk);
+                checks++;
+                if (span <= SAT_WINDOW || SAT_COUNT == 1) begin
+                    if (mode_edges - edges_before != 2)
+                        fail($sformatf("%s: %0d MODE_HI edges, expected 2", what, mode_edges - edges_before));
+                    else if (mode_rise_at - mark != last + 4
+                             || mode_fall_at - mode_rise_at != DEBOUNCE + RELEASE)
+                        fail($sformatf("%s: MODE_HI high from clock %0d for %0d, expected %0d for %0d",
+                                       what, mode_rise_at - mark, mode_fall_at - mode_rise_at,
+                                       last + 4, DEBOUNCE + RELEASE));
+                end else if (mode_edges != edges_before) begin
+                    fail($sformatf("%s: %0d MODE_HI edges, expected none", what, mode_edges - edges_before));
+                end
+            end
+        end
+
+        // SAT toggling near VSAT gives one MODE_HI pulse, not one each clock, once a window
+        // holds SAT_COUNT of its highs
         edges_before = mode_edges;
         for (int k = 0; k < 10; k++) begin
             after_edge();
@@ -374,10 +729,10 @@ module logic_tb;
             sat_i_drive = 1'b0;
             repeat (DEBOUNCE - 2) @(posedge clk);
         end
-        repeat (12) @(negedge clk);
-        checks++;
-        if (mode_edges - edges_before != 2)
-            fail($sformatf("SAT_I toggling gave %0d MODE_HI edges, expected 2", mode_edges - edges_before));
+        repeat (12 + RELEASE) @(negedge clk);
+        expect_equal(mode_edges - edges_before,
+                     SAT_COUNT <= (SAT_WINDOW + DEBOUNCE - 1) / DEBOUNCE ? 2 : 0,
+                     "MODE_HI edges from SAT_I toggling");
 
         // Q_HI forces MODE_HI and leaves HYS alone
         after_edge();
@@ -386,7 +741,47 @@ module logic_tb;
         expect_now(1'b0, hys, "HYS with Q_HI high");
         after_edge();
         q_hi = 1'b0;
-        expect_mode_within(1'b0, 0.2, 0.4, "Q_HI dropped");
+        mark = clock_edges;
+        expect_mode_edge(1'b0, mark, clear_latency(PIN_Q_HI) + RELEASE, "Q_HI dropped");
+
+        // release dwell for every cause
+        for (int pin = PIN_CMP; pin <= PIN_Q_HI; pin++)
+            release_case(pin);
+
+        // a high sample inside the low run of a set flag
+        restart_case(PIN_SAT_S, SAT_COUNT);
+        restart_case(PIN_SAT_I, SAT_COUNT);
+        restart_case(PIN_IDLE, IDLE_DWELL);
+
+        // idle dwell: a run one sample short sets no flag, nor do two such runs one low
+        // sample apart; a run of exactly the dwell sets it
+        drive(PIN_IDLE, 1'b1, mark);
+        repeat (IDLE_DWELL - 2) @(posedge clk);
+        drive(PIN_IDLE, 1'b0, last);
+        expect_equal(last - mark, IDLE_DWELL - 1, "IDLE samples of the short run");
+        expect_quiet(IDLE_DWELL + 20, 1'b0, 1'b0, "IDLE high one sample short of the dwell");
+
+        drive(PIN_IDLE, 1'b1, mark);
+        repeat (IDLE_DWELL - 2) @(posedge clk);
+        drive(PIN_IDLE, 1'b0, mark);
+        drive(PIN_IDLE, 1'b1, mark);
+        repeat (IDLE_DWELL - 2) @(posedge clk);
+        drive(PIN_IDLE, 1'b0, mark);
+        expect_quiet(IDLE_DWELL + 20, 1'b0, 1'b0, "IDLE runs one sample short, one low sample apart");
+
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        drive(PIN_IDLE, 1'b1, mark);
+        repeat (IDLE_DWELL - 1) @(posedge clk);
+        drive(PIN_IDLE, 1'b0, last);
+        repeat (3 + 2 * DEBOUNCE + RELEASE + 8) @(negedge clk);
+        expect_equal(last - mark, IDLE_DWELL, "IDLE samples of the dwell run");
+        expect_equal(mode_edges - edges_before, 2, "MODE_HI edges from an IDLE run of the dwell");
+        expect_equal(hys_edges - hys_before, 2, "HYS edges from an IDLE run of the dwell");
+        expect_equal(mode_rise_at - mark, 3 + IDLE_DWELL, "clock of the MODE_HI rise from the idle flag");
+        expect_equal(hys_rise_at - mark, 3 + IDLE_DWELL, "clock of the HYS rise from the idle flag");
+        expect_equal(hys_fall_at - last, 3 + 2 * DEBOUNCE, "clock of the HYS fall after IDLE");
+        expect_equal(mode_fall_at - last, 3 + 2 * DEBOUNCE + RELEASE, "clock of the MODE_HI fall after IDLE");
 
         // test mode: TEST_OUT follows each flag, TSEL follows TM
         after_edge();
@@ -407,22 +802,34 @@ module logic_tb;
         expect_now(1'b0, tsel, "TSEL after TM dropped");
         checks++;
         if (test_out !== 3'b000) fail("TEST_OUT not 0 after TM dropped");
-        repeat (20) @(negedge clk);
+        repeat (20 + RELEASE) @(negedge clk);
 
         // ---- reset mid-run, released near a rising edge ----
-        reset_pulse(3 * PERIOD, -0.1);
-        expect_mode_within(1'b0, (HOLDOFF + DEBOUNCE) * PERIOD / 1000.0,
-                           (HOLDOFF + DEBOUNCE + 4) * PERIOD / 1000.0, "hold-off, release 0.1 ns before an edge");
+        reset_pulse(3 * PERIOD, -0.1, mark);
+        expect_mode_within(1'b0, (HOLDOFF + DEBOUNCE + RELEASE) * PERIOD / 1000.0,
+                           (HOLDOFF + DEBOUNCE + RELEASE + 4) * PERIOD / 1000.0,
+                           "hold-off, release 0.1 ns before an edge");
         cmp_drive = 1'b1;
         repeat (20) @(negedge clk);
-        reset_pulse(3 * PERIOD, 0.1);
-        expect_static(HOLDOFF + DEBOUNCE + 40, 1'b1, "CMP high through a hold-off, release 0.1 ns after an edge");
+        reset_pulse(3 * PERIOD, 0.1, mark);
+        expect_static(HOLDOFF + DEBOUNCE + RELEASE + 40, 1'b1,
+                      "CMP high through a hold-off, release 0.1 ns after an edge");
         expect_now(1'b1, hys, "HYS after a hold-off with CMP high");
         cmp_drive = 1'b0;
-        repeat (20) @(negedge clk);
-        reset_pulse(30.0, 0.0);
-        expect_mode_within(1'b0, (HOLDOFF + DEBOUNCE) * PERIOD / 1000.0,
-                           (HOLDOFF + DEBOUNCE + 4) * PERIOD / 1000.0, "hold-off after a 30 ns reset");
+        repeat (20 + RELEASE) @(negedge clk);
+        reset_pulse(30.0, 0.0, mark);
+        expect_mode_edge(1'b0, mark, 3 + HOLDOFF + DEBOUNCE + RELEASE, "hold-off after a 30 ns reset");
+
+        // a DEC pulse inside the release dwell after the hold-off keeps MODE_HI high
+        reset_pulse(30.0, 0.0, mark);
+        edges_before = mode_edges;
+        repeat (HOLDOFF + DEBOUNCE + 8) @(posedge clk);
+        cmp_pulse(1'b1, DEBOUNCE + 2);
+        mark = clock_edges;
+        repeat (3 + DEBOUNCE + RELEASE + 8) @(negedge clk);
+        expect_equal(mode_edges - edges_before, 1, "MODE_HI edges, DEC pulse in the first dwell");
+        expect_equal(mode_fall_at - mark, 3 + DEBOUNCE + RELEASE,
+                     "clock of the MODE_HI fall, DEC pulse in the first dwell");
 
         // ---- static inputs for a long time ----
         direct = 1'b0;
@@ -433,6 +840,18 @@ module logic_tb;
         carrier_mv = 0.0;
         ci_db      = -3.0;
         expect_static(3000, 1'b1, "no signal for 300 us");
+
+        // no signal from reset on: the idle flag sets inside the hold-off, then MODE_HI and HYS
+        // stay high with no edge
+        reset_pulse(30.0, 0.0, mark);
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        repeat (HOLDOFF + DEBOUNCE + RELEASE + 3000) @(negedge clk);
+        expect_equal(mode_edges - edges_before, 0, "MODE_HI edges with no signal from reset on");
+        expect_equal(hys_edges - hys_before, 1, "HYS edges with no signal from reset on");
+        expect_equal(hys_rise_at - mark, 5 + IDLE_DWELL, "clock of the HYS rise, no signal from reset on");
+        expect_now(1'b1, mode_hi, "MODE_HI with no signal from reset on");
+        expect_now(1'b1, hys, "HYS with no signal from reset on");
 
         // ---- results ----
         if (checks == 0 || unknown_checks == 0)

@@ -12,8 +12,9 @@ logic_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_bench)
 
 GOOD = """\
-hold-off from power-on: MODE_HI 0 after 13.47 us
-FAIL 236700.0 ns: SAT_I high for five clocks: MODE_HI high 7 clocks, expected 8
+logic_tb: IDLE_DWELL 16, RELEASE 64, SAT_WINDOW 16, SAT_COUNT 4
+hold-off from power-on: MODE_HI 0 after 199 clocks
+FAIL 236700.0 ns: SAT_I high for five clocks: MODE_HI high 68 clocks, expected 69
 FAIL 236800.0 ns: mode_hi 0 hys 0 tsel 0 test_out 000, expected 1 0 0 000
 logic_tb: 12073 checks, 12003 unknown-output checks
 failures = 2
@@ -21,13 +22,14 @@ unknown_outputs = 3
 """
 
 
+# ---- one run's log -------------------------------------------------------------
 def test_counts_are_read():
-    assert logic_bench.figures(GOOD) == {"failures": 2, "unknown_outputs": 3}
+    assert logic_bench.figures(GOOD) == {"checks": 12073, "failures": 2, "unknown_outputs": 3}
 
 
 def test_counts_are_not_swapped():
     text = GOOD.replace("failures = 2", "failures = 5")
-    assert logic_bench.figures(text) == {"failures": 5, "unknown_outputs": 3}
+    assert logic_bench.figures(text) == {"checks": 12073, "failures": 5, "unknown_outputs": 3}
 
 
 def test_no_checks_fails():
@@ -58,3 +60,43 @@ def test_repeated_figure_fails():
 def test_empty_log_fails():
     with pytest.raises(logic_bench.BenchError):
         logic_bench.figures("")
+
+
+# ---- parameters of a run ---------------------------------------------------------
+def test_sat_count_is_read():
+    assert logic_bench.sat_count(GOOD) == 4
+    assert logic_bench.sat_count(GOOD.replace("SAT_COUNT 4", "SAT_COUNT 1")) == 1
+
+
+def test_missing_parameters_fail():
+    with pytest.raises(logic_bench.BenchError, match="no parameters"):
+        logic_bench.sat_count(GOOD.replace("logic_tb: IDLE_DWELL 16, RELEASE 64, SAT_WINDOW 16, SAT_COUNT 4\n", ""))
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(logic_bench.BenchError, match="no parameters"):
+        logic_bench.sat_count(GOOD.replace("SAT_COUNT 4", "SAT_COUNT four"))
+
+
+# ---- runs together -----------------------------------------------------------------
+def run_figures(failures, unknown_outputs):
+    return {"checks": 100, "failures": failures, "unknown_outputs": unknown_outputs}
+
+
+def test_figures_are_summed_over_the_runs():
+    runs = {1: run_figures(0, 2), 4: run_figures(7, 0)}
+    assert logic_bench.total(runs) == {"failures": 7, "unknown_outputs": 2}
+    runs = {1: run_figures(7, 0), 4: run_figures(0, 2)}
+    assert logic_bench.total(runs) == {"failures": 7, "unknown_outputs": 2}
+
+
+def test_failures_of_both_runs_count():
+    runs = {1: run_figures(3, 1), 4: run_figures(5, 1)}
+    assert logic_bench.total(runs) == {"failures": 8, "unknown_outputs": 2}
+
+
+def test_missing_run_fails():
+    with pytest.raises(logic_bench.BenchError, match="SAT_COUNT 4"):
+        logic_bench.total({1: run_figures(0, 0)})
+    with pytest.raises(logic_bench.BenchError, match="SAT_COUNT 1, 4"):
+        logic_bench.total({})
