@@ -10,3 +10,8 @@ Fix: the hold-off counter runs on for one debounce (4 clocks) and MODE_HI is hel
 then. DEC is still held low for exactly 128 clocks. With CMP low MODE_HI now falls 132 clocks
 after the reset's release instead of 128. The testbench checks both cases, with CMP high
 (no MODE_HI edge through the hold-off's end) and with CMP low (the release time).
+
+With the release dwell (notes/logic-envelope-chatter.md) the hold-off is one of MODE_HI's causes,
+so with CMP low MODE_HI now falls 64 clocks after the hold-off ends. The logic testbench counts
+199 clocks from the release of RST_N to the first fall (two synchroniser clocks, 132 of hold-off
+and one debounce, 64 of dwell and the output register).

@@ -14,8 +14,11 @@ budget.
 Fix: as_satdet gets a third comparator. IDLE is high while HOLD_S lies below VMIN, the hold
 level of a replica detector whose two gates sit on a 7 mV tap above VPDB, so VMIN tracks the
 rest level of HOLD_S over the corners. The comparator has a W=32 L=2 pair and about 1 mV of
-hysteresis. as_logic sets its idle flag on the first high sample and clears it after the
-debounce, and while it is set DEC, HYS and MODE_HI are held high. HYS is then steady, so the
+hysteresis. as_logic set its idle flag on the first high sample and cleared it after the
+debounce, and while it is set DEC, HYS and MODE_HI are held high. The flag now sets only after
+16 high samples in a row, so that the envelope nulls of a small carrier pass
+(notes/logic-envelope-chatter.md); with no signal IDLE is high without a break, so the flag still
+sets inside the hold-off. HYS is then steady, so the
 loop has nothing to run on.
 
 The tap puts VMIN 5.65, 5.58 and 5.40 mV above the rest level at tt, ss_cold and ff_hot
