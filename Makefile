@@ -10,7 +10,7 @@ RTL        := rtl/as_logic.sv
 SEARCHES   := build/threshold_rise.vvp build/threshold_fall.vvp build/sensitivity.vvp
 BUILT      := build/as_logic.vvp $(SEARCHES) build/as_logic.spice
 
-.PHONY: all typ check test signoff corners mismatch core core-layout logic flow model tester datasheet signoff-tables plot-data plots python-packages matplotlib clean
+.PHONY: all typ check test signoff corners mismatch envelope core core-layout logic flow model tester datasheet signoff-tables plot-data plots python-packages matplotlib clean
 
 JOBS       ?= 4
 SEED       ?= 7
@@ -90,6 +90,12 @@ corners: all core-layout
 mismatch: all core-layout
 	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
 	  $(if $(SETS),--only $(SETS))
+
+# ---- multi-tone signals near the threshold, outside CI -----------------------------
+ENVELOPE_JOBS ?= 3
+
+envelope: all core-layout python-packages
+	$(PYTHON) tools/envelope_near.py --jobs $(ENVELOPE_JOBS)
 
 # ---- model: fit at tt, both bisections, and the decision map -------------------------
 model: all core-layout python-packages matplotlib

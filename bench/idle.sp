@@ -24,10 +24,10 @@ ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle d_q_hi d_tm] [d_mode_hi d_hys 
 
 .tran 1n 130u 0 2n
 .control
-save v(stretch) v(mode_hi) v(sat_s) v(sat_i) v(cmp) v(vdda)
+save v(stretch) v(mode_hi) v(hys) v(sat_s) v(sat_i) v(cmp) v(vdda)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt v(stretch) v(mode_hi) v(sat_s) v(sat_i) v(cmp) v(vdda)
+wrdata idle.txt v(stretch) v(mode_hi) v(hys) v(sat_s) v(sat_i) v(cmp) v(vdda)
 .endc
 .end

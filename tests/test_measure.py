@@ -258,7 +258,7 @@ def test_saturation_without_a_carrier_step_fails():
 
 # ---- idle --------------------------------------------------------------------------------
 
-IDLE_COLUMNS = ["stretch", "mode_hi", "sat_s", "sat_i", "cmp", "vdda"]
+IDLE_COLUMNS = ["stretch", "mode_hi", "hys", "sat_s", "sat_i", "cmp", "vdda"]
 
 
 def idle_case(name):
@@ -271,6 +271,33 @@ def test_idle_good():
     assert figures["idle_ok"] == 1
     assert [figures[f"edges_{number}"] for number in range(1, 5)] == [0, 0, 0, 0]
     assert [figures[f"high_{number}"] for number in range(1, 5)] == [1, 1, 1, 1]
+    assert [figures[f"hys_edges_{number}"] for number in range(1, 5)] == [0, 0, 0, 0]
+
+
+def test_idle_hys_toggling_behind_a_high_mode_is_caught():
+    figures = idle_case("idle_hys.txt")
+    assert figures["idle_ok"] == 0
+    assert [figures[f"edges_{number}"] for number in range(1, 5)] == [0, 0, 0, 0]
+    assert [figures[f"high_{number}"] for number in range(1, 5)] == [1, 1, 1, 1]
+    assert figures["hys_edges_1"] == 0 and figures["hys_edges_2"] == 0 and figures["hys_edges_4"] == 0
+    assert 9 <= figures["hys_edges_3"] <= 10
+
+
+def test_idle_one_hys_step_is_caught():
+    figures = idle_case("idle_hys_step.txt")
+    assert figures["idle_ok"] == 0
+    assert [figures[f"hys_edges_{number}"] for number in range(1, 5)] == [0, 1, 0, 0]
+
+
+def test_idle_table_without_hys_fails(tmp_path, capsys):
+    from measure import idle
+    lines = (CASES / "idle_good.txt").read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(hys)")
+    kept = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in lines]
+    (tmp_path / "idle.txt").write_text("\n".join(kept) + "\n")
+    assert idle.main([str(tmp_path)]) == 1
+    assert "no column hys" in capsys.readouterr().err
 
 
 def test_idle_edge_is_counted_after_the_first_10_us():

@@ -87,7 +87,7 @@ def saturation_table(name, sat_s, sat_i, mode, carrier_step=True):
     write(name, ["time", "v(carrier)", "v(mode_hi)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
 
 
-def idle_table(name, mode, stretch_us=(40, 30, 30, 30)):
+def idle_table(name, mode, stretch_us=(40, 30, 30, 30), hys=lambda time: 1.0):
     rows, time, start = [], 0.0, 0.0
     bounds = []
     for number, length in enumerate(stretch_us, start=1):
@@ -95,9 +95,9 @@ def idle_table(name, mode, stretch_us=(40, 30, 30, 30)):
         start += length * 1e-6
     while time <= start + 1e-12:
         number = next((each for each, low, high in bounds if low <= time < high), bounds[-1][0])
-        rows.append((time, float(number), VDD * mode(time), VDD * float(number == 4), 0.0, 0.0, VDD))
+        rows.append((time, float(number), VDD * mode(time), VDD * hys(time), VDD * float(number == 4), 0.0, 0.0, VDD))
         time += 50e-9
-    write(name, ["time", "v(stretch)", "v(mode_hi)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
+    write(name, ["time", "v(stretch)", "v(mode_hi)", "v(hys)", "v(sat_s)", "v(sat_i)", "v(cmp)", "v(vdda)"], rows)
 
 
 def main():
@@ -142,6 +142,12 @@ def main():
     idle_table("idle_low.txt", lambda t: 0.0 if 75e-6 <= t < 100e-6 else 1.0)
     # the same as a run that oscillates in stretch 1: an edge every 1.2 us
     idle_table("idle_chatter.txt", lambda t: float(t < 15e-6 or t >= 40e-6 or int(t / 1.2e-6) % 2 == 0))
+    # MODE_HI held high while HYS toggles every 2 us in stretch 3, and once in stretch 1
+    # before its first 10 us
+    idle_table("idle_hys.txt", lambda t: 1.0,
+               hys=lambda t: float(not (3e-6 <= t < 4e-6 or (80e-6 <= t < 100e-6 and int(t / 2e-6) % 2))))
+    # HYS falls once in stretch 2 and stays low
+    idle_table("idle_hys_step.txt", lambda t: 1.0, hys=lambda t: float(t < 55e-6))
     # stretch 4 cut to 20 us
     idle_table("idle_short.txt", lambda t: 1.0, stretch_us=(40, 30, 30, 20))
     (HERE / "idle_garbled.txt").write_text((HERE / "idle_good.txt").read_text().replace("e-05", "e+0S", 2))
