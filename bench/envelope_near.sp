@@ -7,7 +7,8 @@
 * stimulus: one carrier level and C-I, judged after a 20 us lead-in
 * ============================================================================
 * The carrier level is the peak of a single tone of equal RMS. MODE_HI first
-* falls about 22 us into the run, after the hold-off and the release dwell.
+* falls about 22 us into the run, after the hold-off and the release dwell, and
+* the measure leaves that fall out.
 VSTR  stretch 0 PWL(0 0 20u 0 20.001u 1)
 BSP   srcp    0 V = 0.9 + 0.5 * {carrier} * (v(carsum) + pow(10, -{ci_db}/20) * v(intsum))
 BSN   srcn    0 V = 0.9 - 0.5 * {carrier} * (v(carsum) + pow(10, -{ci_db}/20) * v(intsum))

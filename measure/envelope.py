@@ -8,7 +8,8 @@ bench/envelope.sp writes envelope.txt with columns time, stretch (1 to 4), carri
 clk, mode_hi, cmp, sat_s, sat_i, idle and vdda. Each stretch is judged after its first
 SETTLE seconds: MODE_HI must not move, and must be high below the threshold and low above
 it. bench/envelope_near.sp writes near.txt with a lead-in (stretch 0) and one judged
-stretch (1), whose figures are recorded but not judged.
+stretch (1), whose figures are recorded but not judged. Its window opens at the end of the
+lead-in or at the first fall of MODE_HI after reset, whichever is later.
 
 The flags are read as the logic reads them, at each rising clock edge. A run is a stretch
 of high samples in a row; idle_run and the sat runs give the longest, in samples.
@@ -138,7 +139,14 @@ def judge_near(table):
     level = supply_level(table)
     samples = clock_samples(table, level)
     _, (first, last) = stretches(scale, table["stretch"], (0, 1), NEAR_SHORTEST)
-    figures = {"window_us": round(1e6 * (last - first), 3)}
+
+    # The first fall releases the hold after reset, near 22 us, so the window opens there
+    # when it comes after the lead-in.
+    release = next((time for time, sign in crossings(scale, mode, level) if sign < 0), None)
+    if release is not None and release > first:
+        first = release + 1e-12
+    figures = {"window_us": round(1e6 * (last - first), 3),
+               "release_us": round(1e6 * release, 3) if release is not None else 0.0}
     figures.update(window_figures(table, level, samples, first, last))
     high = sum(right - left for left, right, value in zip(scale, scale[1:], mode)
                if left >= first and right <= last and value > level)

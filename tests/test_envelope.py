@@ -183,14 +183,31 @@ def test_hold_main_fails_on_a_garbled_table(tmp_path, capsys):
 
 
 # ---- envelope_near ---------------------------------------------------------------------
-def test_near_counts_after_the_lead_in():
-    # the first fall at 22 us is inside the 100 us, a pulse at 10 us is not
+def test_near_counts_after_the_release_from_reset():
+    # the release at 22 us opens the window; a pulse at 30 us and a stretch from 60 to 90 us follow
     def mode(time):
-        return float(time < 22e-6 and not 10e-6 <= time < 11e-6 or 60e-6 <= time < 90e-6)
+        return float(time < 22e-6 or 30e-6 <= time < 30.5e-6 or 60e-6 <= time < 90e-6)
     figures = envelope.judge_near(near_table(mode))
-    assert figures["edges"] == 3
-    assert figures["high_us"] == pytest.approx(32.0, abs=0.1)
+    assert figures["edges"] == 4
+    assert figures["release_us"] == pytest.approx(22.0, abs=0.05)
+    assert figures["high_us"] == pytest.approx(30.5, abs=0.1)
+    assert figures["window_us"] == pytest.approx(98.0, abs=0.1)
+
+
+def test_near_counts_after_the_lead_in_when_the_release_came_first():
+    # released at 15 us, before the lead-in ends; a pulse at 10 us is not counted either
+    def mode(time):
+        return float(time < 15e-6 and not 10e-6 <= time < 11e-6 or 60e-6 <= time < 90e-6)
+    figures = envelope.judge_near(near_table(mode))
+    assert figures["edges"] == 2 and figures["release_us"] == pytest.approx(10.0, abs=0.05)
+    assert figures["high_us"] == pytest.approx(30.0, abs=0.1)
     assert figures["window_us"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_near_held_high_has_no_release():
+    figures = envelope.judge_near(near_table(lambda _: 1.0))
+    assert figures["edges"] == 0 and figures["release_us"] == 0
+    assert figures["high_us"] == pytest.approx(100.0, abs=0.1)
 
 
 def test_near_idle_run():
@@ -281,13 +298,13 @@ def test_failed_or_missing_runs_are_failed_rows(tmp_path, monkeypatch):
     results = {case.text: envelope_near.result(case) for case in cases}
     assert results["5/-6"] == (None, "no run")
     assert results["5/-12"] == (None, "signoff sim exited 1")
-    assert results["10/-6"][0]["edges"] == 1
+    assert results["10/-6"][0]["edges"] == 0 and results["10/-6"][0]["release_us"] == pytest.approx(22.0, abs=0.05)
     text, failed = envelope_near.document(cases, results, "on a test day")
     assert failed
     rows = [line for line in text.splitlines() if line.startswith("| 5 ") or line.startswith("| 10 ")]
     assert len(rows) == 3
     assert rows[0].endswith("failed: no run |") and rows[1].endswith("failed: signoff sim exited 1 |")
-    assert rows[2].split(" | ")[2] == "1"
+    assert rows[2].split(" | ")[3] == "0"
 
 
 def test_run_without_its_table_is_a_failed_row(tmp_path, monkeypatch):

@@ -104,25 +104,26 @@ def document(cases, results, made):
              f"The table was written by tools/envelope_near.py (`make envelope`) {made}. Each case is one",
              f"run of bench/envelope_near.sp at {CORNER} through `signoff sim`, on the schematic with the extracted",
              "core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a",
-             "carrier level is the peak of a single tone of equal RMS. MODE_HI is counted over the 100 us",
-             "that follow a 20 us lead-in, which holds the first fall after reset.", "",
+             "carrier level is the peak of a single tone of equal RMS. MODE_HI is counted from the end of",
+             "a 20 us lead-in or from its first fall after reset, whichever is later, to the end of the",
+             "120 us run, so the window lasts 98 to 100 us.", "",
              "## 2. Figures", "",
              "The figures of each case are below. The flags are read at the rising clock edges, as the",
              "logic reads them, and a run is the number of high samples in a row. A failed run is",
              "listed as failed.", "",
-             "| Carrier (mV) | C-I (dB) | MODE_HI edges | MODE_HI high (us) | CMP edges | Longest IDLE run | "
-             "SAT_S events | Longest SAT_S run | SAT_I events | Status |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| Carrier (mV) | C-I (dB) | Window (us) | MODE_HI edges | MODE_HI high (us) | CMP edges | "
+             "Longest IDLE run | SAT_S events | Longest SAT_S run | SAT_I events | Status |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     failed = False
     for case in cases:
         figures, why = results[case.text]
         cells = [f"{case.carrier_mv:g}", f"{case.ci_db:g}"]
         if figures is None:
             failed = True
-            lines.append("| " + " | ".join(cells + [""] * 7 + [f"failed: {why}"]) + " |")
+            lines.append("| " + " | ".join(cells + [""] * 8 + [f"failed: {why}"]) + " |")
             continue
         status = "recorded" if case.text in RECORDED_ONLY else "run"
-        cells += [str(figures["edges"]), f"{figures['high_us']:.1f}", str(figures["cmp_edges"]),
+        cells += [f"{figures['window_us']:.1f}", str(figures["edges"]), f"{figures['high_us']:.1f}", str(figures["cmp_edges"]),
                   str(figures["idle_run"]), str(figures["sat_s_events"]), str(figures["sat_s_run"]),
                   str(figures["sat_i_events"]), status]
         lines.append("| " + " | ".join(cells) + " |")
