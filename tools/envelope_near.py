@@ -151,7 +151,7 @@ def main(argv=None):
         if not record.is_file():
             print(f"envelope_near: {record} is missing; run make envelope first", file=sys.stderr)
             return 1
-        made = record.read_text().strip() + ", read again from its folders"
+        made = record.read_text().strip() + f", read again from its folders at commit {commit()}"
     else:
         made = f"on {date.today()} from commit {commit()}"
         record.write_text(made + "\n")
