@@ -101,9 +101,10 @@ def commit():
 def document(cases, results, made):
     lines = ["# alarmsense MODE_HI on multi-tone signals near the threshold", "",
              "## 1. Runs", "",
-             f"The table was written by tools/envelope_near.py (`make envelope`) {made}. Each case is one",
-             f"run of bench/envelope_near.sp at {CORNER} through `signoff sim`, on the schematic with the extracted",
-             "core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a",
+             "The table was written by tools/envelope_near.py (`make envelope`)",
+             f"{made}.",
+             f"Each case is one run of bench/envelope_near.sp at {CORNER} through `signoff sim`, on the schematic",
+             "with the extracted core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a",
              "carrier level is the peak of a single tone of equal RMS. MODE_HI is counted from the end of",
              "a 20 us lead-in or from its first fall after reset, whichever is later, to the end of the",
              "120 us run, so the window lasts 98 to 100 us.", "",

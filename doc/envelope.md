@@ -2,7 +2,7 @@
 
 ## 1. Runs
 
-The table was written by tools/envelope_near.py (`make envelope`) on 2026-12-23 from commit 92d640c with uncommitted changes, read again from its folders. Each case is one
+The table was written by tools/envelope_near.py (`make envelope`) on 2026-12-23 from the decks of commit 943b680, read again from its folders at commit ba0d79f. Each case is one
 run of bench/envelope_near.sp at tt through `signoff sim`, on the schematic with the extracted
 core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a
 carrier level is the peak of a single tone of equal RMS. MODE_HI is counted from the end of
