@@ -2,9 +2,10 @@
 
 ## 1. Runs
 
-The table was written by tools/envelope_near.py (`make envelope`) on 2026-12-23 from the decks of commit 943b680, read again from its folders at commit ba0d79f. Each case is one
-run of bench/envelope_near.sp at tt through `signoff sim`, on the schematic with the extracted
-core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a
+The table was written by tools/envelope_near.py (`make envelope`)
+on 2026-12-23 from the decks of commit 943b680, read again from its folders at commit 511bf02.
+Each case is one run of bench/envelope_near.sp at tt through `signoff sim`, on the schematic
+with the extracted core. The carrier and the interferer are the 16-tone sums of bench/envelope_tones.sp, and a
 carrier level is the peak of a single tone of equal RMS. MODE_HI is counted from the end of
 a 20 us lead-in or from its first fall after reset, whichever is later, to the end of the
 120 us run, so the window lasts 98 to 100 us.
