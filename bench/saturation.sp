@@ -4,8 +4,9 @@
 * ============================================================================
 * stimulus: 20 mV carrier at C-I = -9 dB, then 40 mV at -10 dB
 * ============================================================================
-* At 40 mV and -10 dB Amp_I limits and CMP stays low, so only the flags can raise
-* MODE_HI. At 20 mV and -9 dB both flags must stay low.
+* At 40 mV and -10 dB both flags must be high, with MODE_HI. CMP stays low there only
+* at ff_hot (cmp_low_at_40mv), so the flags' own path to MODE_HI is shown by the logic
+* testbench. At 20 mV and -9 dB both flags must stay low.
 VCAR  carrier 0 PWL(0 0.02 30u 0.02 30.001u 0.04)
 VCI   ci_db   0 PWL(0 -9 30u -9 30.001u -10)
 BSP   srcp    0 V = 0.9 + 0.5 * v(carrier) * (sin(2*pi*5e6*time) + pow(10, -v(ci_db)/20) * sin(2*pi*20e6*time))
