@@ -105,6 +105,77 @@ def tables_in(lines, path, heading):
     return found
 
 
+def column_values(lines, path, heading, name):
+    """The numbers of one named column of a table's lines."""
+    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    if name not in header:
+        raise SheetError(f"{path}: the table of '{heading}' has no column '{name}'")
+    index = header.index(name)
+    values = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        try:
+            values.append(float(cells[index]))
+        except (IndexError, ValueError):
+            raise SheetError(f"{path}: '{heading}' has a row whose {name} is not a number: {line}") from None
+    if not values:
+        raise SheetError(f"{path}: the table of '{heading}' has no rows")
+    return values
+
+
+def envelope(path):
+    """The multi-tone section: the recorded tables of doc/envelope.md, or a line saying that there
+    are none yet. A file that exists but names no commit or holds no table is an error."""
+    if not path.is_file():
+        return ["The multi-tone results are not yet recorded: doc/envelope.md, which holds them, has not been",
+                "written. No figure for signals with an envelope is given in this datasheet."]
+    lines = read_text(path).splitlines()
+    if not any(re.search(r"\bcommit [0-9a-f]{7,40}\b", line) for line in lines):
+        raise SheetError(f"{path}: no line names the commit of the run that made it")
+    if sum(line.startswith("|") for line in lines) < 3:
+        raise SheetError(f"{path}: holds no table")
+    body = []
+    for line in lines:
+        if re.match(r"^#\s", line):
+            continue
+        heading = re.match(r"^#{2,}\s+(?:\d+\.\s+)?(.*)$", line)
+        body.append(f"**{heading[1].strip()}**" if heading else line)
+    while body and not body[0].strip():
+        body.pop(0)
+    while body and not body[-1].strip():
+        body.pop()
+    return body
+
+
+LOGIC_PARAMETERS = ("DEBOUNCE", "HOLDOFF", "IDLE_DWELL", "RELEASE", "SAT_WINDOW", "SAT_COUNT")
+SYNC_CLOCKS = 2
+CLOCK_US = 0.1
+
+
+def logic_timing(path):
+    """MODE_HI's timing in us from the parameters of the logic, counted from an input edge with
+    its synchroniser. Returns the parameters and {cause: (rise_us, fall_us)}, with the first
+    release after reset under "reset", which includes the wait for the first clock edge."""
+    text = read_text(path)
+    found = {}
+    for name in LOGIC_PARAMETERS:
+        match = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if not match:
+            raise SheetError(f"{path}: no integer parameter {name}")
+        found[name] = int(match[1])
+    if not 1 <= found["SAT_COUNT"] <= found["SAT_WINDOW"]:
+        raise SheetError(f"{path}: SAT_COUNT is not between 1 and SAT_WINDOW")
+    debounce, release = found["DEBOUNCE"], found["RELEASE"]
+    clocks = {
+        "cmp": (SYNC_CLOCKS + debounce, SYNC_CLOCKS + debounce + release),
+        "sat": (SYNC_CLOCKS + found["SAT_COUNT"], SYNC_CLOCKS + debounce + release),
+        "idle": (SYNC_CLOCKS + found["IDLE_DWELL"], SYNC_CLOCKS + 2 * debounce + release),
+        "q_hi": (SYNC_CLOCKS, SYNC_CLOCKS + release),
+        "reset": (0, 1 + SYNC_CLOCKS + found["HOLDOFF"] + debounce + release),
+    }
+    return found, {cause: (rise * CLOCK_US, fall * CLOCK_US) for cause, (rise, fall) in clocks.items()}
+
+
 def first_line(path, prefix):
     line = next((line for line in read_text(path).splitlines() if line.startswith(prefix)), None)
     if line is None:
@@ -224,6 +295,20 @@ def build(root):
     tester_wait = tables_in(section(tester_path, "Wait after a TM edge"), tester_path, "Wait after a TM edge")
     tester_single = tables_in(section(tester_path, "Single tones"), tester_path, "Single tones")
     tester_sweep = tables_in(section(tester_path, "Carrier sweep"), tester_path, "Carrier sweep")
+    tester_sequence = section(tester_path, "Sequence")
+    tables_in(tester_sequence, tester_path, "Sequence")
+    while tester_sequence and not tester_sequence[0].strip():
+        tester_sequence = tester_sequence[1:]
+    while tester_sequence and not tester_sequence[-1].strip():
+        tester_sequence = tester_sequence[:-1]
+    tester_waits = column_values(tester_wait, tester_path, "Wait after a TM edge", "Wait (us)")
+    sequence_waits = set(column_values(tester_wait, tester_path, "Wait after a TM edge", "Sequence wait (us)"))
+    if len(sequence_waits) != 1:
+        raise SheetError(f"{tester_path}: the corners give different sequence waits")
+    sequence_wait = sequence_waits.pop()
+    multi_tone = envelope(root / "doc/envelope.md")
+    logic, timing = logic_timing(root / "rtl/as_logic.sv")
+    settle = logic["HOLDOFF"] + logic["DEBOUNCE"]
     mismatch_path = root / "doc/mismatch.md"
     mismatch_sets = tables_in(section(mismatch_path, "Sets"), mismatch_path, "Sets")
     mismatch_rows = tables_in(section(mismatch_path, "Every other row at tt"), mismatch_path, "Every other row at tt")
@@ -263,9 +348,32 @@ def build(root):
            "coupling's 190 kHz, so mismatch cannot push an output to the edge of its range.",
            "",
            "MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier",
-           "reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier",
-           "MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and",
+           "reaches Amp_S (the idle flag), while Q_HI is high, and during reset and the hold-off after it. With no",
+           "carrier MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and",
            "TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.", "",
+           f"MODE_HI rises as soon as any cause is set and falls only after every cause has been clear for "
+           f"{logic['RELEASE']}",
+           f"samples ({logic['RELEASE'] * CLOCK_US:g} us). This release dwell bounds the rate of mode changes on "
+           "signals with an envelope,",
+           "whose level swings by 10 dB or more within microseconds. The table below gives each cause's timing,",
+           "counted in clocks of rtl/as_logic.sv at 10 MHz. The times run from the edge of the input pin to",
+           "within one clock, include its two-flop synchroniser and add to the settling of the analog channel.", "",
+           "| Cause | Set after | Cleared after | MODE_HI rises after | MODE_HI falls after |",
+           "|---|---|---|---|---|",
+           f"| CMP (DEC) | {logic['DEBOUNCE']} samples high | {logic['DEBOUNCE']} samples low | "
+           f"{timing['cmp'][0]:.1f} us | {timing['cmp'][1]:.1f} us |",
+           f"| SAT_S, SAT_I | {logic['SAT_COUNT']} of the last {logic['SAT_WINDOW']} samples high | "
+           f"{logic['DEBOUNCE']} samples low | {timing['sat'][0]:.1f} us | {timing['sat'][1]:.1f} us |",
+           f"| IDLE (idle flag) | {logic['IDLE_DWELL']} samples high in a row | {logic['DEBOUNCE']} samples low | "
+           f"{timing['idle'][0]:.1f} us | {timing['idle'][1]:.1f} us |",
+           f"| Q_HI | 1 sample | 1 sample | {timing['q_hi'][0]:.1f} us | {timing['q_hi'][1]:.1f} us |", "",
+           "While the idle flag is set, DEC and HYS are held high. When it clears, DEC must still follow CMP",
+           "through its debounce, so MODE_HI falls later than on the other causes. The times are for a steady",
+           "input.", "",
+           "MODE_HI is high while RST_N is low. After RST_N rises, the hold-off holds the decision low and",
+           f"MODE_HI high for {settle} clocks, and the release dwell counts from the end of the hold-off. MODE_HI",
+           f"therefore first falls about {timing['reset'][1]:.1f} us after RST_N rises "
+           f"({timing['reset'][1] + 2:.1f} us into a channel bench, whose RST_N rises at 2 us).", "",
            "## 2. Pins", "",
            "The macro has the pins below. Amplitudes are peak differential, of the source's open-circuit voltage.", "",
            "| Pin | Direction | Function | Voltage range |", "|---|---|---|---|",
@@ -326,8 +434,10 @@ def build(root):
             header, "|" + "---|" * (header.count("|") - 1), threshold_line, rejection_line, "",
             "![Threshold over corners and mismatch](threshold.png)", "",
             "## 7. Test sequence", "",
-            f"The production test runs with TM high on the whole channel. {tester_run} A tone is applied only after",
-            "a wait of 8 us from the TM rise, because each TM edge moves CMP and MODE_HI for up to the times below.", ""]
+            f"The production test runs with TM high on the whole channel. {tester_run}", ""]
+    out += tester_sequence
+    out += ["", f"A tone is applied only after a wait of {sequence_wait:g} us from the TM rise, because each TM edge "
+            "moves CMP and MODE_HI", "for up to the times below. MODE_HI's release dwell is part of each time.", ""]
     out += tester_wait
     out += ["", "The single-tone steps gave the results below.", ""]
     out += tester_single
@@ -342,22 +452,27 @@ def build(root):
         out.append(f"| {carrier:g} | {'' if high is None else f'{high:g}'} | {'' if low is None else f'{low:g}'} | "
                    f"{'yes' if ordered else 'no'} |")
     out += ["", "![Decision map](decision_map.png)", "",
-            "## 9. Step response", "",
+            "## 9. Signals with an envelope", "",
+            "<!-- multi-tone results: written from doc/envelope.md by tools/datasheet.py -->"]
+    out += multi_tone
+    out += ["<!-- end of multi-tone results -->", "",
+            "## 10. Step response", "",
             "The held levels HOLD_S and HOLD_I and MODE_HI through C-I steps of -3, -15 and -3 dB with a 20 mV carrier",
             "at tt are plotted below from doc/data/step_levels.csv.", "",
             "![Held levels through C-I steps](step_levels.png)", "",
-            "## 10. Layout", "",
+            "## 11. Layout", "",
             "The drawn core holds the hold-capacitor array with dummy columns, the follower quad, the two bleed stacks",
             "and the preamplifier's pairs in ABBA groups with dummies.", "",
             "![as_core layout](core_layout.png)", "",
-            "## 11. Known limits", "",
+            "## 12. Known limits", "",
             "The limits below are known and are not met or not built.", "",
             f"- Sensitivity (stretch row, at most 2.5 mV) is missed at {min(floor):.2f} to {max(floor):.2f} mV over the "
             "corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as "
             "interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).",
             "- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its "
             "sensitivity reads up to one step above the sensitivity row (section 7).",
-            "- After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.",
+            f"- After each TM edge MODE_HI pulses high for up to {max(tester_waits):.2f} us, and the tester must wait "
+            "before judging (section 7).",
             "- Power is given at tt alone."]
     for line in mismatch_rows[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
