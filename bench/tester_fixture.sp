@@ -31,4 +31,6 @@ CTO0  to0    0  50f
 * ---- tester timing ----------------------------------------------------------------
 * The step decks apply their tone tm_wait after TM rises, because each TM edge kicks the
 * detectors and CMP and MODE_HI move for some microseconds after it (make tester STEP=tm).
-.param tm_wait=8u
+* MODE_HI's pulse includes the 6.4 us release dwell and ends at most 12.9 us after the edge
+* over the three corners, so the wait is 14 us.
+.param tm_wait=14u

@@ -6,14 +6,15 @@
 * ---- signal inputs idle at 0.9 V through the fixture's 1 kOhm source ----------------
 VSP   srcp   0  0.9
 VSN   srcn   0  0.9
-.param level=0.02 stop={t_tone + 14u}
+.param level=0.02 t_hold=18u t_judged=3u stop={t_tone + t_hold}
 
 * ============================================================================
-* stimulus: one tone after the TM wait; judged from 8 us after it
+* stimulus: one tone after the TM wait, judged over its last t_judged
 * ============================================================================
+* The tone is held and judged as in tester_lo.sp, so both steps take the same test time.
 VA5   a5     0  0
 VA20  a20    0  PWL(0 0 {t_tone} 0 {t_tone + 1n} {level})
-VJDG  judge  0  PWL(0 0 {t_tone + 8u} 0 {t_tone + 8.001u} 1)
+VJDG  judge  0  PWL(0 0 {stop - t_judged} 0 {stop - t_judged + 1n} 1)
 
 * ---- tester source ----------------------------------------------------------------
 BTSIG tsig   0  V = v(a5) * sin(2*pi*5e6*time) + v(a20) * sin(2*pi*20e6*time)

@@ -6,13 +6,16 @@
 * ---- signal inputs idle at 0.9 V through the fixture's 1 kOhm source ----------------
 VSP   srcp   0  0.9
 VSN   srcn   0  0.9
-.param set_tone=0.02 t_set=7u t_level=16u
+.param set_tone=0.02 t_set=7u t_release=17u t_level={t_set + t_release}
+.param set_judged=2u release_judged=3u
 .param stop={t_tone + 8*t_level}
 
 * ============================================================================
 * stimulus: a 20 MHz set, then the 5 MHz level, for each of 8 levels
 * ============================================================================
-* The set is judged over its last 2 us and the release over its last 3 us.
+* Each set and each release is judged over its last set_judged or release_judged. MODE_HI
+* falls only after 64 clear samples, so each level is held long enough for the detectors to
+* settle from the set and for that dwell to end before the judged window.
 VLEV  lev    0  PWL(0 2.5m
 +      {t_tone + 1*t_level} 2.5m {t_tone + 1*t_level + 1n} 3m
 +      {t_tone + 2*t_level} 3m {t_tone + 2*t_level + 1n} 3.5m
@@ -24,8 +27,8 @@ VLEV  lev    0  PWL(0 2.5m
 VA20  a20    0  PULSE(0 {set_tone} {t_tone} 1n 1n {t_set - 2n} {t_level})
 VG5   g5     0  PULSE(0 1 {t_tone + t_set} 1n 1n {t_level - t_set - 2n} {t_level})
 BA5   a5     0  V = v(lev) * v(g5)
-VJS   js     0  PULSE(0 1 {t_tone + t_set - 2u} 1n 1n {2u - 4n} {t_level})
-VJR   jr     0  PULSE(0 1 {t_tone + t_level - 3u} 1n 1n {3u - 4n} {t_level})
+VJS   js     0  PULSE(0 1 {t_tone + t_set - set_judged} 1n 1n {set_judged - 4n} {t_level})
+VJR   jr     0  PULSE(0 1 {t_tone + t_level - release_judged} 1n 1n {release_judged - 4n} {t_level})
 BJDG  judge  0  V = v(js) + v(jr)
 
 * ---- tester source ----------------------------------------------------------------

@@ -254,3 +254,22 @@ def test_wait_longer_than_the_sequence_fails():
 
 def test_missing_result_is_a_failure():
     assert tester_tool.verdict("lo", "no result: no such file", 8.0) == (False, "no result: no such file")
+
+
+# ---- deck times of the table --------------------------------------------------------------
+
+def test_deck_time_is_read_from_its_param_line(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param level=0.02 t_hold=18u t_judged=3u stop={t_tone + t_hold}\n")
+    assert tester_tool.deck_us(deck, "t_hold") == 18.0
+    assert tester_tool.deck_us(deck, "t_judged") == 3.0
+
+
+def test_deck_time_not_in_us_or_missing_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param t_hold=18n\n* t_judged=3u in a comment\n")
+    for name in ("t_hold", "t_judged", "t_set"):
+        with pytest.raises(tester_tool.RunError, match=name):
+            tester_tool.deck_us(deck, name)
+    with pytest.raises(tester_tool.RunError):
+        tester_tool.deck_us(tmp_path / "none.sp", "t_hold")

@@ -30,6 +30,8 @@ FIXTURE = Path("bench/tester_fixture.sp")
 STEPS = ("tm", "lo", "hi", "sweep")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WAIT_PARAM = re.compile(r"^\.param\s+tm_wait\s*=\s*([\d.]+)u\s*$", re.M)
+SINGLE_DECK = Path("bench/tester_lo.sp")
+SWEEP_DECK = Path("bench/tester_sweep.sp")
 
 
 class RunError(Exception):
@@ -42,6 +44,22 @@ def sequence_wait_us():
     if not match:
         raise RunError(f"{FIXTURE} sets no tm_wait in us")
     return float(match[1])
+
+
+def deck_us(path, name):
+    """A time that a deck's .param lines give in us, such as t_hold=18u."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    match = re.search(rf"^\.param\b.*?\s{name}\s*=\s*([\d.]+)u\b", text, re.M)
+    if not match:
+        raise RunError(f"{path} sets no {name} in us")
+    return float(match[1])
+
+
+def sequence_times():
+    """The holds and judged windows of the step decks, in us."""
+    return {"hold": deck_us(SINGLE_DECK, "t_hold"), "judged": deck_us(SINGLE_DECK, "t_judged"),
+            "set": deck_us(SWEEP_DECK, "t_set"), "release": deck_us(SWEEP_DECK, "t_release"),
+            "set_judged": deck_us(SWEEP_DECK, "set_judged"), "release_judged": deck_us(SWEEP_DECK, "release_judged")}
 
 
 def commit():
@@ -126,26 +144,33 @@ def number(value, digits=2):
     return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
 
 
-def write_table(path, steps, corners, results, wait_us, command, source):
+def write_table(path, steps, corners, results, wait_us, times, command, source):
     lines = ["# alarmsense tester sequence", "",
              f"Written by tools/tester.py on {date.today().isoformat()} from commit {commit()}, {source}.",
              f"The command was `{command}`. Every figure is from the transistor-level channel with its logic",
              "in d_cosim, the core as extracted from its layout and the other blocks as schematics,",
              "run by `signoff sim signoff/tester.toml`.", ""]
 
+    hold_from = times["hold"] - times["judged"]
     lines += ["## 1. Sequence", "",
               "Each step starts from a supply ramp and reset, with INP and INN idle at 0.9 V and TEST_INP",
               "and TEST_INN driven from a 1 kOhm source at 0.9 V common mode. The sequence below is applied.", "",
               "| Time | Action |", "|---|---|",
               "| 0 | supplies ramp up in 1 us, RST_N low |",
-              "| 2 us | RST_N released; the logic holds MODE_HI high for 128 clocks |",
+              "| 2 us | RST_N released; MODE_HI is held high through the hold-off of 128 clocks and at least 64 more |",
               "| 16 us | TM raised |",
               f"| 16 us + {wait_us:g} us | TM-edge wait over; the step's first tone is applied |", "",
-              "The single-tone steps judge the outputs from 8 us to 14 us after the tone starts. Each sweep",
-              "level is a 20 MHz tone of 20 mV for 7 us, judged over its last 2 us, then the 5 MHz tone at",
-              "the level for 9 us, judged over its last 3 us. In a judged window MODE_HI and the three",
-              "TEST_OUT bits must not move, and each TEST_OUT bit must equal its flag (CMP, SAT_S, SAT_I)",
-              "two clocks earlier wherever that flag is steady. TEST_OUT must stay 0 before TM rises.", ""]
+              f"The single-tone steps hold their tone for {times['hold']:g} us and judge the outputs from "
+              f"{hold_from:g} us to {times['hold']:g} us",
+              f"after it starts. Each sweep level is a 20 MHz tone of 20 mV for {times['set']:g} us, judged over its "
+              f"last {times['set_judged']:g} us,",
+              f"then the 5 MHz tone at the level for {times['release']:g} us, judged over its last "
+              f"{times['release_judged']:g} us. MODE_HI",
+              "falls only after every cause has been clear for 64 samples, so each tone is held for the",
+              "detectors to settle and for that release dwell to end before its judged window. In a judged",
+              "window MODE_HI and the three TEST_OUT bits must not move, and each TEST_OUT bit must equal its",
+              "flag (CMP, SAT_S, SAT_I) two clocks earlier wherever that flag is steady. TEST_OUT must stay 0",
+              "before TM rises.", ""]
 
     section = 2
     if "tm" in steps:
@@ -248,6 +273,7 @@ def main(argv=None):
         return 2
     try:
         wait_us = sequence_wait_us()
+        times = sequence_times()
     except RunError as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
@@ -261,7 +287,7 @@ def main(argv=None):
     source = "read again from the logs of its last run" if args.no_run else "from the run it started"
     code = 0 if args.no_run else simulate(steps, corners, args.jobs, args.runs)
     results = collect(steps, corners, args.runs)
-    failed = write_table(args.out, steps, corners, results, wait_us, command, source)
+    failed = write_table(args.out, steps, corners, results, wait_us, times, command, source)
     for step, corner, reason in failed:
         print(f"FAIL {step} at {corner}: {reason}", file=sys.stderr)
     if code != 0:
