@@ -24,12 +24,12 @@ CDONE done    0 5f
 
 .tran 1n 200u 0 2n
 .control
-save v(level_db) v(ci_db) v(mode_hi) v(strobe) v(vdda) v(done)
+save v(level_db) v(ci_db) v(mode_hi) v(hys) v(strobe) v(vdda) v(done)
 * the controller raises done once its bracket is narrow enough
 stop when v(done) > 0.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sensitivity.txt v(level_db) v(ci_db) v(mode_hi) v(strobe) v(vdda)
+wrdata sensitivity.txt v(level_db) v(ci_db) v(mode_hi) v(hys) v(strobe) v(vdda)
 .endc
 .end

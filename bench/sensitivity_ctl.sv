@@ -6,8 +6,11 @@
 // The carrier is coded as 20 log10(carrier / 1 mV) = -16 + code / 16. A level passes
 // when MODE_HI is high after a spell at C-I = -15 dB and low after one at -3 dB.
 // The bracket starts at 0.32 mV (taken as failing) and 5 mV (taken as passing).
+//
+// START ends about 4 us after MODE_HI's first release, which follows the hold-off by the
+// logic's 64-sample release dwell, so the first high spell starts from MODE_LO.
 module sensitivity_ctl #(
-    parameter int START   = 300,
+    parameter int START   = 240,
     parameter int HIGH_ON = 80,
     parameter int LOW_ON  = 120
 ) (

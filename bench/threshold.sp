@@ -21,14 +21,16 @@ CDONE done    0 5f
 .model code_bits  dac_bridge out_low=0 out_high=1 t_rise=500p t_fall=500p
 .model logic      d_cosim simulation="ivlng" sim_args=["$ROOT/build/SEARCH.vvp"]
 
-.tran 1n 140u 0 2n
+* The stop bounds six trials that each end in a restore, with MODE_HI's release dwell.
+* measure/model.py rewrites this line for its transistor bisection, so change both together.
+.tran 1n 170u 0 2n
 .control
-save v(ci_db) v(mode_hi) v(strobe) v(vdda) v(done)
+save v(ci_db) v(mode_hi) v(hys) v(strobe) v(vdda) v(done)
 * the controller raises done once its bracket is narrow enough
 stop when v(done) > 0.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata threshold.txt v(ci_db) v(mode_hi) v(strobe) v(vdda)
+wrdata threshold.txt v(ci_db) v(mode_hi) v(hys) v(strobe) v(vdda)
 .endc
 .end

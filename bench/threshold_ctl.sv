@@ -7,15 +7,20 @@
 // -3 dB (MODE_LO) and halves until it is at most 0.25 dB wide. LOW_END, HIGH_END and
 // WIDTH narrow the bracket and its last width in codes; the home states stay at
 // -15 and -3 dB.
+//
+// MODE_HI falls only after the logic's release dwell of 64 clear samples, so a falling
+// trial is that much longer than a rising one. START ends about 4 us after MODE_HI's
+// first release, which follows the hold-off by the same dwell.
 module threshold_ctl #(
-    parameter bit FALL     = 1'b0,
-    parameter int LOW_END  = 32,
-    parameter int HIGH_END = 416,
-    parameter int WIDTH    = 8,
-    parameter int START    = 300,
-    parameter int TRIAL    = 80,
-    parameter int STEADY   = 30,
-    parameter int LIMIT    = 400
+    parameter bit FALL       = 1'b0,
+    parameter int LOW_END    = 32,
+    parameter int HIGH_END   = 416,
+    parameter int WIDTH      = 8,
+    parameter int START      = 240,
+    parameter int TRIAL_RISE = 80,
+    parameter int TRIAL_FALL = 144,
+    parameter int STEADY     = 30,
+    parameter int LIMIT      = 400
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,6 +34,7 @@ module threshold_ctl #(
     localparam logic [8:0] CODE_LO = 9'd416;  // -3 dB
     localparam logic [8:0] HOME    = FALL ? CODE_HI : CODE_LO;
     localparam logic       HOME_HI = FALL;
+    localparam int         TRIAL   = FALL ? TRIAL_FALL : TRIAL_RISE;
 
     typedef enum logic [2:0] {WAIT_START, TRY, RESTORE, FINISHED} state_t;
     state_t      state;

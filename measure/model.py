@@ -297,10 +297,10 @@ def main():
         low, high = transistor_bracket(model_db)
         controller = compile_controller(root, folder / "transistors", low, high)
         text = ngspice.body(root, root / "bench" / "threshold.sp").replace(f"{root}/build/SEARCH.vvp", controller.name)
-        if ".tran 1n 140u 0 2n" not in text:
+        if ".tran 1n 170u 0 2n" not in text:
             raise MeasureError("bench/threshold.sp no longer has the .tran line that the model bench lengthens")
         # Six trials of 1/32 dB each end in a restore, so the run is given 20 us more.
-        text = text.replace(".tran 1n 140u 0 2n", ".tran 1n 160u 0 2n")
+        text = text.replace(".tran 1n 170u 0 2n", ".tran 1n 190u 0 2n")
         job = ngspice.start(folder / "transistors", "threshold on transistors in the model bench", header, netlist, text)
         ngspice.finish(job, folder / "transistors")
         table = read_table(folder / "transistors" / "threshold.txt", threshold.COLUMNS)
