@@ -157,20 +157,20 @@ def write_table(path, steps, corners, results, wait_us, times, command, source):
               "and TEST_INN driven from a 1 kOhm source at 0.9 V common mode. The sequence below is applied.", "",
               "| Time | Action |", "|---|---|",
               "| 0 | supplies ramp up in 1 us, RST_N low |",
-              "| 2 us | RST_N released; MODE_HI is held high through the hold-off of 128 clocks and at least 64 more |",
+              "| 2 us | RST_N released; MODE_HI is held high through the hold-off (132 clocks) and the release dwell "
+              "after it (64 clocks) |",
               "| 16 us | TM raised |",
               f"| 16 us + {wait_us:g} us | TM-edge wait over; the step's first tone is applied |", "",
               f"The single-tone steps hold their tone for {times['hold']:g} us and judge the outputs from "
-              f"{hold_from:g} us to {times['hold']:g} us",
-              f"after it starts. Each sweep level is a 20 MHz tone of 20 mV for {times['set']:g} us, judged over its "
-              f"last {times['set_judged']:g} us,",
-              f"then the 5 MHz tone at the level for {times['release']:g} us, judged over its last "
-              f"{times['release_judged']:g} us. MODE_HI",
-              "falls only after every cause has been clear for 64 samples, so each tone is held for the",
-              "detectors to settle and for that release dwell to end before its judged window. In a judged",
-              "window MODE_HI and the three TEST_OUT bits must not move, and each TEST_OUT bit must equal its",
-              "flag (CMP, SAT_S, SAT_I) two clocks earlier wherever that flag is steady. TEST_OUT must stay 0",
-              "before TM rises.", ""]
+              f"{hold_from:g} us to {times['hold']:g} us after",
+              f"it starts. Each sweep level is a 20 MHz tone of 20 mV for {times['set']:g} us, judged over its last "
+              f"{times['set_judged']:g} us, then",
+              f"the 5 MHz tone at the level for {times['release']:g} us, judged over its last "
+              f"{times['release_judged']:g} us. MODE_HI falls only after",
+              "every cause has been clear for 64 samples, so each tone is held for the detectors to settle and",
+              "for that release dwell to end before its judged window. In a judged window MODE_HI and the three",
+              "TEST_OUT bits must not move, and each TEST_OUT bit must equal its flag (CMP, SAT_S, SAT_I) two",
+              "clocks earlier wherever that flag is steady. TEST_OUT must stay 0 before TM rises.", ""]
 
     section = 2
     if "tm" in steps:
