@@ -14,9 +14,30 @@ the resting differential across its load, with a high-pass corner near 31 kHz, f
 coupling's 190 kHz, so mismatch cannot push an output to the edge of its range.
 
 MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier
-reaches Amp_S (the idle flag), while Q_HI is high, and during reset and 132 clocks after it is released. With no carrier
-MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and
+reaches Amp_S (the idle flag), while Q_HI is high, and during reset and the hold-off after it. With no
+carrier MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and
 TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.
+
+MODE_HI rises as soon as any cause is set and falls only after every cause has been clear for 64
+samples (6.4 us). This release dwell bounds the rate of mode changes on signals with an envelope,
+whose level swings by 10 dB or more within microseconds. The table below gives each cause's timing,
+counted in clocks of rtl/as_logic.sv at 10 MHz. The times run from the edge of the input pin to
+within one clock, include its two-flop synchroniser and add to the settling of the analog channel.
+
+| Cause | Set after | Cleared after | MODE_HI rises after | MODE_HI falls after |
+|---|---|---|---|---|
+| CMP (DEC) | 4 samples high | 4 samples low | 0.6 us | 7.0 us |
+| SAT_S, SAT_I | 1 of the last 16 samples high | 4 samples low | 0.3 us | 7.0 us |
+| IDLE (idle flag) | 16 samples high in a row | 4 samples low | 1.8 us | 7.4 us |
+| Q_HI | 1 sample | 1 sample | 0.2 us | 6.6 us |
+
+While the idle flag is set, DEC and HYS are held high. When it clears, DEC must still follow CMP
+through its debounce, so MODE_HI falls later than on the other causes. The times are for a steady
+input.
+
+MODE_HI is high while RST_N is low. After RST_N rises, the hold-off holds the decision low and
+MODE_HI high for 132 clocks, and the release dwell counts from the end of the hold-off. MODE_HI
+therefore first falls about 19.9 us after RST_N rises (21.9 us into a channel bench, whose RST_N rises at 2 us).
 
 ## 2. Pins
 
@@ -217,32 +238,52 @@ The threshold and the rejection at each corner and crossing are below.
 
 ## 7. Test sequence
 
-The production test runs with TM high on the whole channel. Written by tools/tester.py on 2026-12-22 from commit a6a31f8, from the run it started. A tone is applied only after
-a wait of 8 us from the TM rise, because each TM edge moves CMP and MODE_HI for up to the times below.
+The production test runs with TM high on the whole channel. Written by tools/tester.py on 2026-12-23 from commit 53fb445, read again from the logs of its last run.
+
+Each step starts from a supply ramp and reset, with INP and INN idle at 0.9 V and TEST_INP
+and TEST_INN driven from a 1 kOhm source at 0.9 V common mode. The sequence below is applied.
+
+| Time | Action |
+|---|---|
+| 0 | supplies ramp up in 1 us, RST_N low |
+| 2 us | RST_N released; MODE_HI is held high through the hold-off (132 clocks) and the release dwell after it (64 clocks) |
+| 16 us | TM raised |
+| 16 us + 14 us | TM-edge wait over; the step's first tone is applied |
+
+The single-tone steps hold their tone for 18 us and judge the outputs from 15 us to 18 us after
+it starts. Each sweep level is a 20 MHz tone of 20 mV for 7 us, judged over its last 2 us, then
+the 5 MHz tone at the level for 17 us, judged over its last 3 us. MODE_HI falls only after
+every cause has been clear for 64 samples, so each tone is held for the detectors to settle and
+for that release dwell to end before its judged window. In a judged window MODE_HI and the three
+TEST_OUT bits must not move, and each TEST_OUT bit must equal its flag (CMP, SAT_S, SAT_I) two
+clocks earlier wherever that flag is steady. TEST_OUT must stay 0 before TM rises.
+
+A tone is applied only after a wait of 14 us from the TM rise, because each TM edge moves CMP and MODE_HI
+for up to the times below. MODE_HI's release dwell is part of each time.
 
 | Corner | TSEL after TM (ns) | CMP rise (us) | MODE_HI rise (us) | CMP fall (us) | MODE_HI fall (us) | Wait (us) | Sequence wait (us) | Result |
 |---|---|---|---|---|---|---|---|---|
-| tt | 251 | 5.37 | 6.05 | 5.37 | 6.05 | 6.05 | 8 | PASS |
-| ss_cold | 252 | 5.79 | 6.45 | 5.78 | 6.45 | 6.45 | 8 | PASS |
-| ff_hot | 251 | 4.90 | 5.55 | 4.90 | 5.55 | 5.55 | 8 | PASS |
+| tt | 251 | 5.38 | 12.45 | 5.38 | 12.45 | 12.45 | 14 | PASS |
+| ss_cold | 252 | 5.81 | 12.85 | 5.81 | 12.85 | 12.85 | 14 | PASS |
+| ff_hot | 252 | 4.91 | 11.95 | 4.90 | 11.95 | 11.95 | 14 | PASS |
 
 The single-tone steps gave the results below.
 
 | Step | Corner | MODE_HI | TEST_OUT (SAT_I SAT_S CMP) | Bits compared | Result |
 |---|---|---|---|---|---|
-| lo (5 MHz) | tt | 0 | 0 0 0 | 168, 0 wrong | PASS |
-| lo (5 MHz) | ss_cold | 0 | 0 0 0 | 168, 0 wrong | PASS |
-| lo (5 MHz) | ff_hot | 0 | 0 0 0 | 168, 0 wrong | PASS |
-| hi (20 MHz) | tt | 1 | 0 0 1 | 168, 0 wrong | PASS |
-| hi (20 MHz) | ss_cold | 1 | 0 0 1 | 168, 0 wrong | PASS |
-| hi (20 MHz) | ff_hot | 1 | 0 0 1 | 168, 0 wrong | PASS |
+| lo (5 MHz) | tt | 0 | 0 0 0 | 78, 0 wrong | PASS |
+| lo (5 MHz) | ss_cold | 0 | 0 0 0 | 78, 0 wrong | PASS |
+| lo (5 MHz) | ff_hot | 0 | 0 0 0 | 78, 0 wrong | PASS |
+| hi (20 MHz) | tt | 1 | 0 0 1 | 78, 0 wrong | PASS |
+| hi (20 MHz) | ss_cold | 1 | 0 0 1 | 78, 0 wrong | PASS |
+| hi (20 MHz) | ff_hot | 1 | 0 0 1 | 78, 0 wrong | PASS |
 
 The carrier sweep, each level released from MODE_HI set by a 20 MHz tone, gave the results below.
 
 | Corner | 2.5 mV | 3 mV | 3.5 mV | 4 mV | 4.5 mV | 5 mV | 7 mV | 10 mV | Sets | Sensitivity (mV) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | held | held | held | held | released | released | released | released | 8 of 8 | 4.5 | PASS |
-| ss_cold | held | held | released | released | released | released | released | released | 8 of 8 | 3.5 | PASS |
+| ss_cold | held | held | held | released | released | released | released | released | 8 of 8 | 4.0 | PASS |
 | ff_hot | held | held | held | held | released | released | released | released | 8 of 8 | 4.5 | PASS |
 
 ## 8. Decision map
@@ -266,25 +307,32 @@ The decision map is the Verilog-A model's MODE_HI over carrier level and C-I (de
 
 ![Decision map](decision_map.png)
 
-## 9. Step response
+## 9. Signals with an envelope
+
+<!-- multi-tone results: written from doc/envelope.md by tools/datasheet.py -->
+The multi-tone results are not yet recorded: doc/envelope.md, which holds them, has not been
+written. No figure for signals with an envelope is given in this datasheet.
+<!-- end of multi-tone results -->
+
+## 10. Step response
 
 The held levels HOLD_S and HOLD_I and MODE_HI through C-I steps of -3, -15 and -3 dB with a 20 mV carrier
 at tt are plotted below from doc/data/step_levels.csv.
 
 ![Held levels through C-I steps](step_levels.png)
 
-## 10. Layout
+## 11. Layout
 
 The drawn core holds the hold-capacitor array with dummy columns, the follower quad, the two bleed stacks
 and the preamplifier's pairs in ABBA groups with dummies.
 
 ![as_core layout](core_layout.png)
 
-## 11. Known limits
+## 12. Known limits
 
 The limits below are known and are not met or not built.
 
 - Sensitivity (stretch row, at most 2.5 mV) is missed at 3.33 to 3.70 mV over the corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).
 - The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its sensitivity reads up to one step above the sensitivity row (section 7).
-- After each TM edge MODE_HI pulses high for up to 6.5 us, and the tester must wait before judging.
+- After each TM edge MODE_HI pulses high for up to 12.85 us, and the tester must wait before judging (section 7).
 - Power is given at tt alone.
