@@ -184,3 +184,25 @@ def test_tester_waits_that_differ_or_do_not_parse_fail(tree):
     with_tm_rows(tree, [])
     with pytest.raises(datasheet.SheetError):
         datasheet.build(tree)
+
+
+def with_sweep_levels(tree, levels):
+    path = tree / "doc/tester.md"
+    lines = path.read_text().splitlines()
+    head = next(index for index, line in enumerate(lines) if line.startswith("| Corner | 2.5 mV"))
+    rows = [f"| {corner} | held | held | held | held | released | released | released | released | 8 of 8 | {level} | PASS |"
+            for corner, level in levels]
+    end = next(index for index in range(head + 2, len(lines)) if not lines[index].startswith("|"))
+    path.write_text("\n".join(lines[:head + 2] + rows + lines[end:]) + "\n")
+
+
+def test_sweep_against_the_sensitivity_row(tree):
+    _, values = datasheet.signoff_values(tree / "doc/signoff/alarmsense/values.csv")
+    rows = {datasheet.corner_of(where): value for where, value, _, _ in values["sensitivity"]}
+    with_sweep_levels(tree, [("tt", rows["tt"] + 1.0), ("ss_cold", rows["ss_cold"] + 0.25), ("ff_hot", rows["ff_hot"] + 0.5)])
+    assert "Its sensitivity reads 0.25 to 1.00 mV above" in datasheet.build(tree)
+    with_sweep_levels(tree, [("tt", rows["tt"] - 0.5), ("ss_cold", rows["ss_cold"] + 2.0)])
+    assert "Its sensitivity reads -0.50 to 2.00 mV above" in datasheet.build(tree)
+    with_sweep_levels(tree, [("tt", "")])
+    with pytest.raises(datasheet.SheetError, match="Sensitivity"):
+        datasheet.build(tree)

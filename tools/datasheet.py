@@ -334,6 +334,12 @@ def build(root):
     if not sensitivity:
         raise SheetError("the sign-off values hold no sensitivity row")
     floor = [value for _, value, _, _ in sensitivity]
+    sweep_corners = [line.strip().strip("|").split("|")[0].strip() for line in tester_sweep[2:]]
+    sweep_levels = column_values(tester_sweep, tester_path, "Carrier sweep", "Sensitivity (mV)")
+    row_levels = {corner_of(where): value for where, value, _, _ in sensitivity}
+    above = [level - row_levels[corner] for corner, level in zip(sweep_corners, sweep_levels) if corner in row_levels]
+    if not above:
+        raise SheetError(f"{tester_path}: the carrier sweep shares no corner with the sensitivity row")
 
     out = ["# alarmsense interference detector", "",
            "SKY130 hard macro, I path of a 2.3 to 2.7 GHz direct-conversion receiver", "",
@@ -469,8 +475,9 @@ def build(root):
             f"- Sensitivity (stretch row, at most 2.5 mV) is missed at {min(floor):.2f} to {max(floor):.2f} mV over the "
             "corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as "
             "interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).",
-            "- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its "
-            "sensitivity reads up to one step above the sensitivity row (section 7).",
+            "- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its "
+            f"sensitivity reads {min(above):.2f} to {max(above):.2f} mV above the sensitivity row at the same corner "
+            "(sections 5 and 7).",
             f"- After each TM edge MODE_HI pulses high for up to {max(tester_waits):.2f} us, and the tester must wait "
             "before judging (section 7).",
             "- Power is given at tt alone."]

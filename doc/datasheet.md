@@ -333,6 +333,6 @@ and the preamplifier's pairs in ABBA groups with dummies.
 The limits below are known and are not met or not built.
 
 - Sensitivity (stretch row, at most 2.5 mV) is missed at 3.33 to 3.70 mV over the corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).
-- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set, so its sensitivity reads up to one step above the sensitivity row (section 7).
+- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its sensitivity reads 0.67 to 0.87 mV above the sensitivity row at the same corner (sections 5 and 7).
 - After each TM edge MODE_HI pulses high for up to 12.85 us, and the tester must wait before judging (section 7).
 - Power is given at tt alone.
