@@ -459,6 +459,15 @@ def build(root):
                    f"{'yes' if ordered else 'no'} |")
     out += ["", "![Decision map](decision_map.png)", "",
             "## 9. Signals with an envelope", "",
+            "The range for signals with an envelope is stated in RMS terms, because the detectors follow the envelope",
+            "and a multi-tone signal peaks higher than a single tone of the same RMS. A level below is the peak of a",
+            "single tone of equal RMS, whose RMS is that peak over the square root of 2. Carriers of 5 to 10 mV (3.5",
+            "to 7.1 mV RMS) with an interferer at C-I = -3 dB and -15 dB are decided at the right level with no",
+            "MODE_HI edge after the first 20 us. The envelope_hold row judges this at tt in CI, and runs of the same",
+            "bench at ss_cold and ff_hot (signoff sim of bench/envelope.sp at commit 943b680, schematic with the",
+            "extracted core) met it as well. At C-I = -6 dB, 3 dB from the threshold, MODE_HI follows the ratio of",
+            "the two envelopes, with the edge rate bounded by the release dwell. A 20 mV carrier (14.1 mV RMS) peaks",
+            "near 38 mV with these tones, past the top of the tone range, so its case is recorded and not judged.", "",
             "<!-- multi-tone results: written from doc/envelope.md by tools/datasheet.py -->"]
     out += multi_tone
     out += ["<!-- end of multi-tone results -->", "",
