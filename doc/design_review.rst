@@ -382,3 +382,104 @@ offset loop of as_amp and the repairs that came with it.
        satdet samples at tt (mean 5.8 mV, sigma 0.8 mV).
      - make mismatch SEED=7 (doc/mismatch.md, idle flag at tt and at ss_cold; satdet at tt);
        the idle row at every corner.
+
+5. Fifth round: signals with an envelope
+========================================
+
+Every row of the first four rounds was judged with single tones. A whole-channel run with a
+16-tone carrier (0.25 to 4 MHz) and a 16-tone interferer (16 to 23.5 MHz), seeded phases, each
+with the RMS of a single tone of the stated peak, counted MODE_HI edges in 100 us at tt on the
+design of the fourth round. Cases O1 to O3 are its failures. At 8 mV and -3 dB, and at -12 and
+-15 dB, it gave no edge. The plan that answers them (an idle dwell and a release dwell, with a
+slower bleed and an exceed count on the SAT flags weighed) was then read by a reviewer who had
+the specification, the plan, the earlier findings and the project, and E1 to E5 are that
+reading's findings. The runs that cover them use the project's own 16-tone stimulus
+(bench/envelope_tones.sp, seed 5813), not the tones of the first run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - 5 mV carrier at C-I = -3 dB: 26 MODE_HI edges in 100 us. The idle comparator followed
+       the carrier's envelope nulls and was set 4 % of the time, and the idle flag set on its
+       first high sample.
+     - serious
+     - The idle flag sets only after 16 IDLE samples high in a row. The longest IDLE run at
+       5 mV and -3 dB on the project's tones is 8 samples at tt, 5 at ss_cold and 9 at ff_hot
+       (notes/logic-envelope-chatter.md). With no signal IDLE is high without a break, so the
+       flag still sets inside the hold-off and the F1 loop stays stopped.
+     - envelope_hold row (bench/envelope.sp, 5 and 10 mV at -15 and -3 dB, no MODE_HI edge
+       after the first 20 us of each stretch and the right level), at tt in CI; met at ss_cold
+       and ff_hot by signoff sim of the same bench at 943b680. The logic testbench's idle runs
+       of 15 and 16 samples and its envelope-null case; the idle row.
+   * - O2
+     - 20 mV carrier at -3 dB: 6 MODE_HI edges in 100 us. SAT_S followed the carrier's
+       envelope peaks, about 44 mV with those tones, past VSAT and past the 28 mV top of the
+       tone range.
+     - minor
+     - The release dwell bounds the edge rate. The range for signals with an envelope is
+       stated in RMS terms in the datasheet. An exceed count of 4 in 16 samples was run
+       against none and made no difference, because SAT_S never rose with the project's
+       tones (peaks near 38 mV), so SAT_COUNT stays 1.
+     - doc/envelope.md (make envelope, 20 mV at -3 dB, recorded); the logic testbench at
+       SAT_COUNT 1 and 4.
+   * - O3
+     - 8 mV carrier at -6 dB: 4 MODE_HI edges in 100 us, with CMP following the ratio of the
+       two envelopes (12 CMP edges).
+     - minor
+     - The release dwell merges bursts closer than 6.4 us. A half bleed in every detector
+       removed the 4 edges in a schematic run but raised the 20 mV settling from 9.05 to
+       10.55 us, halves the plan's droop rate at ss_cold and moves the threshold's centring,
+       so it was not taken (notes/logic-envelope-chatter.md).
+     - doc/envelope.md (5, 8 and 10 mV at -6 dB, 4 edges each, recorded; -12 dB and 8 mV at
+       -3 dB, none).
+   * - E1
+     - With the release dwell the TM pulse ends 12.0 to 12.9 us after the TM edge against the
+       tester's 8 us wait, and no 9 us sweep level can release before its judged window.
+     - serious
+     - The TM-edge wait is 14 us (measured 12.45, 12.85 and 11.95 us at tt, ss_cold and
+       ff_hot), single tones are held 18 us, sweep levels 17 us, each judged over its last
+       3 us (notes/bench-release-dwell-timing.md).
+     - make tester STEP=all at tt, ss_cold and ff_hot (doc/tester.md, commit 53fb445): every
+       step passes; the datasheet's waits come from that table.
+   * - E2
+     - The threshold bench's falling trials need 144 clocks or more with the dwell (at 80
+       every falling trial reads high), and the added runs would take CI past its budget.
+     - serious
+     - Falling trials of 144 clocks, rising trials of 80; the search controllers' start wait
+       cut from 300 to 240 clocks; the threshold stop lengthened to 170 us in the deck and to
+       190 us in the model bench together; envelope_hold at tt alone in CI and envelope_near
+       in make envelope; the KLU solver for the channel's benches.
+     - threshold, hysteresis, sensitivity and model rows in CI (at tt before CI, by signoff
+       sim: rise -8.91 dB, fall -7.22 dB, sensitivity 3.63 mV, agreement 0.22 dB, each as
+       before the dwell); CI time and CPU in the README.
+   * - E3
+     - A release dwell merges only events less than about 6.8 us apart, while the SAT_S
+       events at 20 mV and the DEC pulses at 8 mV and -6 dB came 33 and 50 us apart, so their
+       edges stay and each wrong-mode pulse grows to about 7 us.
+     - serious
+     - The idle dwell for the nulls, the release dwell as a bound on the edge rate, the slower
+       bleed and the exceed count weighed by runs (O2, O3), and the range for signals with an
+       envelope stated in RMS terms.
+     - envelope_hold gated; the -6 dB and 20 mV cases printed in doc/envelope.md and the
+       datasheet.
+   * - E4
+     - The gain switch's sequence of 20, 1.5, 5, 20 and 1 mV makes three gain changes, not
+       two.
+     - minor
+     - Three are expected.
+     - The gain_switching row, which comes with the gain switch; not built yet.
+   * - E5
+     - With the release dwell the F1 loop (DEC edges about 1.2 us apart) would keep MODE_HI
+       high, so the idle row could pass a sample whose HYS oscillates.
+     - minor
+     - The idle bench counts HYS edges after each stretch's settle time, and idle_ok needs
+       none.
+     - idle row (bench/idle.sp, measure/idle.py) at every corner; its tests in
+       tests/test_measure.py.
