@@ -12,7 +12,9 @@ source-follower peak detector, and a preamplifier with a CMOS Schmitt trigger co
 held levels. A saturation detector forces MODE_HI when either amplifier limits, and an idle
 comparator forces it while no usable carrier reaches Amp_S. The logic
 debounces the decision on a 10 MHz clock, applies hysteresis through Amp_I's gain, and selects
-the tester inputs.
+the tester inputs. MODE_HI rises at once on any of its causes and falls only after every cause
+has been clear for 64 samples (6.4 us), and the idle flag sets only after 16 samples in a row,
+so that carriers and interferers with an envelope (OFDM) do not make the mode chatter.
 
 ```
  INP,INN ─||─┬─ as_lpf3 (7 gm cells, TEST pair) ─ Amp_S (as_amp) ─||─┐   as_core
@@ -113,10 +115,12 @@ not repeated on them. Every row that those benches judged was met at all eight c
 closest were the threshold at -8.34 dB at ff_hot_lowv (ff, 1.62 V, 85 C, passives high),
 vsat_margin at 3.06 dB at the same crossing, and rejection at 34.8 dB at the lowest RC
 (tt_cold_rclow). A block deck of as_bias and as_satdet puts the new VSAT 8 mV higher at
-ff_hot_lowv than before (notes/satdet-vsat-mismatch.md).
+ff_hot_lowv than before (notes/satdet-vsat-mismatch.md). make corners was not run on the
+dwells of as_logic either, so the envelope bench has not been run at the five crossings.
 
 The mismatch samples are in doc/mismatch.md (make mismatch SEED=7, schematic with the extracted
-core). The threshold, 5 mV, idle and satdet sets were run on 20de81d, which holds both loops;
+core). The threshold, 5 mV, idle and satdet sets were run on 20de81d, which holds both loops but
+not the dwells of as_logic, and they were not run again with the dwells;
 the later commits split as_satdet's ports for the stability bench and change no device. Over
 10 samples at tt the threshold's mean is -9.00 dB with a sigma of 0.18 dB, -9.55 to -8.45 dB at
 3 sigma. Every one of 20 samples at 5 mV decided right at tt and at ff_hot. The idle bench held
@@ -125,9 +129,21 @@ is met by all 10 satdet samples at tt (least 3.72 dB, sigma 0.10 dB), against 3 
 3 dB before the VSAT loop. The 2.5 mV set and the other rows' sets were not run again, so they
 name the earlier commits that made them: at 2.5 mV, 2 of 10 samples decided right and 8 held
 MODE_HI under their idle floor, so the sensitivity is 3.3 to 3.7 mV on the nominal circuit and
-the floor moves with mismatch. The tester table (doc/tester.md, make tester STEP=all at
-a6a31f8) was not run again on the two loops. Each table names the commit and command that
-made it.
+the floor moves with mismatch. Each table names the commit and command that made it.
+
+The tester table (doc/tester.md) is from make tester STEP=all at tt, ss_cold and ff_hot on
+53fb445, which holds both loops and the dwells. Every step passed at every corner with the
+14 us wait after the TM edge (the last MODE_HI edge came 11.95 to 12.85 us after it). The
+sweep, in steps of 0.5 mV, found 4.5, 4.0 and 4.5 mV, the idle floor of each corner.
+
+The signals with an envelope are judged by the envelope bench, whose 16-tone carrier and
+interferer each have the RMS of a single tone of the stated peak. Besides the tt run of CI, runs
+of the same bench by signoff sim at ss_cold and ff_hot on 943b680 met envelope_hold, with no
+MODE_HI edge in the judged part of any stretch. Near the threshold (doc/envelope.md, make envelope
+at tt on 943b680) MODE_HI made 4 edges in about 100 us at C-I = -6 dB at 5, 8 and 10 mV, none at
+-12 dB, and none at 8 and 20 mV at -3 dB. The 20 mV case peaks near 38 mV, past the top of the
+tone range, and is recorded only. notes/logic-envelope-chatter.md weighs a slower bleed and an
+exceed count on the SAT flags, neither of which was taken.
 
 ## 3. Design notes
 
@@ -145,6 +161,7 @@ schematic, in the block's own bench named in the table, at tt unless a corner is
 | as_amp | a DC offset loop senses XOP less XON, integrates it on MIM and splits the followers' gate bias through two 16 kOhm resistors (notes/amp-offset-loop.md) | the resting differential's 3 sigma falls from about 460 mV to 26 mV in Amp_S; a 31 kHz high-pass corner with 76 deg or more; 2.5 uA an amplifier | amp_offset, stability |
 | as_bias | the beta multiplier has four units in each device and four R_B units, at one unit's current density | the ladder's gm spread over mismatch halves; the gain ratio's sigma is 0.19 dB | ratio |
 | as_bias | VPDB is 0.88 V rather than 0.80 V | the hold level at rest is near 0.27 V | startup |
+| as_logic | the idle flag sets after 16 high samples in a row, and MODE_HI falls only after every cause has been clear for 64 samples (notes/logic-envelope-chatter.md) | no MODE_HI edge on 16-tone signals at 5 and 10 mV at -3 and -15 dB; every release 6.4 us later, so the settling row reads about 9 us | envelope, step |
 | as_satdet | an idle comparator, not in the plan, holds MODE_HI high while HOLD_S lies under VMIN, about 5.5 mV above its rest level | no MODE_HI oscillation with no usable input; the carrier floor of 3 to 3.7 mV sets the sensitivity | idle, sensitivity |
 
 The threshold is centred by the count of load units of Amp_S (notes/centring.md), and the
@@ -164,6 +181,7 @@ both carriers: exit 0, every decision right, in 376 s of wall time and 10.5 CPU 
 | `make core` | draws as_core (layout/core.tcl in Magic), extracts it, runs signoff/core.toml and the offset and threshold benches on the extracted core |
 | `make corners` | every sign-off bench but sensitivity and power at the three corners and five crossings (signoff/crossings.toml), into doc/corners.md |
 | `make mismatch SEED=7` | fixed-seed mismatch samples of the whole channel and of every other row at tt, into doc/mismatch.md; `SETS="..."` runs some sets alone |
+| `make envelope` | the multi-tone bench at tt near the threshold (5, 8 and 10 mV at -6 and -12 dB, 8 and 20 mV at -3 dB), MODE_HI edges in 100 us each, into doc/envelope.md |
 | `make model` | fits model/alarmsense.va from block runs of the channel at tt, bisects the threshold on the model and on the transistors to 1/32 dB, and writes the decision map doc/decision_map.csv and .png |
 | `make tester STEP=all` | the production test sequence on transistors with TM high (STEP is tm, lo, hi, sweep or all; `CORNERS=tt,ss_cold,ff_hot`), into doc/tester.md |
 | `make logic`, `make flow` | the logic's Icarus testbench and its OpenROAD flow, as sign-off runs them |
@@ -171,8 +189,8 @@ both carriers: exit 0, every decision right, in 376 s of wall time and 10.5 CPU 
 | `make signoff-tables RUN="..."` | copies the last sign-off run's results tables into doc/signoff/, with the run that made them |
 | `make plot-data`, `make plots` | the plot tables in doc/data/ (ngspice) and the PNG plots (matplotlib) |
 
-`make corners`, `make mismatch`, `make model`, `make tester` and `make plot-data` run outside
-CI. On an 8-core machine shared with the other runs, make corners took 89 minutes and make
+`make corners`, `make mismatch`, `make envelope`, `make model`, `make tester` and `make plot-data`
+run outside CI. On an 8-core machine shared with the other runs, make corners took 89 minutes and make
 mismatch about 110 minutes. `tools/corners.py --no-run`, `tools/mismatch.py --no-run` and
 `tools/tester.py --no-run` write their tables again from the last run's logs.
 
@@ -215,10 +233,11 @@ source.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | step | whole channel with its logic; C-I of -3, -15 and -3 dB at a 5 or 20 mV carrier | correct, lo_ok, hi_ok, settle_us |
-| threshold | whole channel; one run of rising trials from MODE_LO and one of falling trials from MODE_HI, each bisected to 0.25 dB by a controller in the run | rise_db, fall_db, hysteresis_db |
+| threshold | whole channel; one run of rising trials (80 clocks) from MODE_LO and one of falling trials (144 clocks, for the release dwell) from MODE_HI, each bisected to 0.25 dB by a controller in the run | rise_db, fall_db, hysteresis_db |
 | sensitivity | whole channel; the carrier bisected to 0.25 dB, each level judged at -15 dB and again at -3 dB | carrier_mv |
 | saturation | whole channel; 20 mV at -9 dB, then 40 mV at -10 dB | quiet_ok, flags_ok |
-| idle | whole channel; no signal, a 0.1 mV carrier, a lone 30 mV interferer and a 100 mV carrier, 30 to 40 us each | edges_1 to edges_4, high_1 to high_4, idle_ok |
+| idle | whole channel; no signal, a 0.1 mV carrier, a lone 30 mV interferer and a 100 mV carrier, 30 to 40 us each; MODE_HI and HYS edges after the first 10 us of each | edges_1 to edges_4, hys_edges_1 to hys_edges_4, high_1 to high_4, idle_ok |
+| envelope | whole channel; the 16-tone carrier and interferer of bench/envelope_tones.sp (seed 5813, each with the RMS of a tone of the stated peak), 5 and 10 mV at -15 and -3 dB, 40 us each, at tt | edges after the first 20 us and level of each stretch, envelope_ok |
 | power | the macro with its logic as synthesised kit cells, 20 mV carrier at -3 dB | total_mw |
 | rejection | whole channel, .ac of the filter and Amp_S | rejection_db, loss_5m_db |
 | offset | as_core with as_bias; the I side ramped up and down at 0.2 mV/us | decision_mv, window_mv |
@@ -229,7 +248,7 @@ source.
 | satdet | as_satdet with both amplifiers and reference detectors | vsat_margin_db, sat_hys_mv, vmin_above_rest_mv |
 | ratio | .ac of the filter and Amp_S at 5 MHz over Amp_I at 20 MHz, each loaded by its detector | ratio_db, lpf_gain_db, amp_s_gain_db, amp_i_gain_db |
 | model | command at tt; block runs of as_channel probed inside it (filter .ac, amplifier and detector steps, the comparator's offset and window) fit model/alarmsense.va; the threshold bisected on the model, then on the transistors within 1 dB of it, both to 1/32 dB | threshold_db, transistor_db, agreement_db |
-| logic | command run once; the Icarus testbench of rtl/as_logic.sv around a real-valued channel model (bench/logic_channel.sv), checked every clock against a reference cycle model, and a reset test | failures, unknown_outputs |
+| logic | command run once; the Icarus testbench of rtl/as_logic.sv around a real-valued channel model (bench/logic_channel.sv), checked every clock against a reference cycle model, with directed cases of both dwells, and a reset test; it runs with SAT_COUNT 1 and 4 and sums the figures | failures, unknown_outputs |
 | flow | command run once; as_logic through the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA with a 5 % derate | route_violations, worst_slack_ns |
 
 signoff/core.toml runs the offset bench on the extracted core alone, for the window row.
