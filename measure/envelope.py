@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 from measure.report import emit
-from measure.waves import MeasureError, crossings, read_table
+from measure.waves import MeasureError, crossings, read_table, stretches
 
 SETTLE = 20e-6
 SHORTEST = 30e-6
@@ -35,23 +35,6 @@ NEAR_COLUMNS = ["stretch", "clk", "mode_hi", *FLAGS, "vdda"]
 
 
 # ---- stretches and samples ---------------------------------------------------------------
-def stretches(scale, stretch, numbers, shortest):
-    """[(start, end)] of the stretches, which must carry exactly the given numbers in order."""
-    number = [round(value) for value in stretch]
-    found, start = [], 0
-    for index in range(1, len(scale) + 1):
-        if index == len(scale) or number[index] != number[index - 1]:
-            found.append((number[start], scale[start], scale[index - 1]))
-            start = index
-    seen = [each for each, _, _ in found]
-    if seen != list(numbers):
-        raise MeasureError(f"stretches {seen}, where {list(numbers)} were expected in order")
-    for each, start, end in found:
-        if each and end - start < shortest:
-            raise MeasureError(f"stretch {each} lasts {1e6 * (end - start):.1f} us, under {1e6 * shortest:.0f} us")
-    return [(start, end) for _, start, end in found]
-
-
 def clock_samples(table, level):
     """[(time, {flag: bool})] at each rising clock edge, as the synchronisers take them."""
     scale = table["scale"]

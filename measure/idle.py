@@ -15,30 +15,13 @@ none).
 import sys
 
 from measure.report import post
-from measure.waves import MeasureError, crossings
+from measure.waves import MeasureError, crossings, stretches
 
 SETTLE = 10e-6
 LATE = 10e-6
 SHORTEST = 25e-6
 STRETCHES = 4
 COLUMNS = ["stretch", "mode_hi", "hys", "sat_s", "sat_i", "cmp", "vdda"]
-
-
-def stretches(scale, stretch):
-    """[(start, end)] of stretches 1 to STRETCHES, from the stretch column."""
-    number = [round(value) for value in stretch]
-    found, start = [], 0
-    for index in range(1, len(scale) + 1):
-        if index == len(scale) or number[index] != number[index - 1]:
-            found.append((number[start], scale[start], scale[index - 1]))
-            start = index
-    numbers = [each for each, _, _ in found]
-    if numbers != list(range(1, STRETCHES + 1)):
-        raise MeasureError(f"stretches {numbers}, where 1 to {STRETCHES} were expected in order")
-    for each, start, end in found:
-        if end - start < SHORTEST:
-            raise MeasureError(f"stretch {each} lasts {1e6 * (end - start):.1f} us, under {1e6 * SHORTEST:.0f} us")
-    return [(start, end) for _, start, end in found]
 
 
 def judge(table):
@@ -49,7 +32,7 @@ def judge(table):
     edges = crossings(scale, mode, level)
     hys_edges = crossings(scale, table["hys"], level)
     figures, good = {}, True
-    for number, (start, end) in enumerate(stretches(scale, table["stretch"]), start=1):
+    for number, (start, end) in enumerate(stretches(scale, table["stretch"], range(1, STRETCHES + 1), SHORTEST), start=1):
         first = start + SETTLE
         count = sum(1 for time, _ in edges if first <= time <= end)
         high = all(value > level for time, value in zip(scale, mode) if first <= time <= end)

@@ -70,3 +70,21 @@ def crossings(scale, values, level):
             time = scale[index - 1] + share * (scale[index] - scale[index - 1])
             found.append((time, 1 if after >= 0 else -1))
     return found
+
+
+def stretches(scale, stretch, numbers, shortest):
+    """[(start, end)] of the stretches, which must carry exactly the given numbers in order. Each
+    but a lead-in numbered 0 must last at least shortest seconds."""
+    number = [round(value) for value in stretch]
+    found, start = [], 0
+    for index in range(1, len(scale) + 1):
+        if index == len(scale) or number[index] != number[index - 1]:
+            found.append((number[start], scale[start], scale[index - 1]))
+            start = index
+    seen = [each for each, _, _ in found]
+    if seen != list(numbers):
+        raise MeasureError(f"stretches {seen}, where {list(numbers)} were expected in order")
+    for each, start, end in found:
+        if each and end - start < shortest:
+            raise MeasureError(f"stretch {each} lasts {1e6 * (end - start):.1f} us, under {1e6 * shortest:.0f} us")
+    return [(start, end) for _, start, end in found]
