@@ -455,7 +455,8 @@ reading's findings. The runs that cover them use the project's own 16-tone stimu
      - Falling trials of 144 clocks, rising trials of 80; the search controllers' start wait
        cut from 300 to 240 clocks; the threshold stop lengthened to 170 us in the deck and to
        190 us in the model bench together; envelope_hold at tt alone in CI and envelope_near
-       in make envelope; the KLU solver for the channel's benches.
+       in make envelope. The KLU solver was tried for CI time and slowed the threshold bench
+       several times over, so it was taken out again (notes/bench-klu-solver.md).
      - threshold, hysteresis, sensitivity and model rows in CI (at tt before CI, by signoff
        sim: rise -8.91 dB, fall -7.22 dB, sensitivity 3.63 mV, agreement 0.22 dB, each as
        before the dwell); CI time and CPU in the README.
