@@ -53,8 +53,26 @@ caught, and in SIGNOFF PASS for the core. The sensitivity stretch row is printed
 gates nothing. The table gives each row's worst figure at each corner. tools/results_table.py
 wrote it from that run's spec/table.md and spec/values.csv. The offset row is the 3-sigma range
 of 30 mismatch samples at tt, the amp_offset rows the 3-sigma ranges of 30 samples at tt and at
-ss_cold, and ratio_mismatch the sigma of 30 samples at tt. Commits after 007f5f8 change only
-documents and tables.
+ss_cold, and ratio_mismatch the sigma of 30 samples at tt.
+
+Later commits add the idle dwell and the release dwell of as_logic, the envelope bench and the
+retimed search and tester benches. No analog device changed. A clean-clone `.ci/run` of dd6e31c,
+which holds them, was started, and its result is not in this table because it had not finished
+after 80 minutes (signoff/pending, ci_time). On the dwells, `signoff sim` of single benches gave
+the figures below, each on the schematic with the extracted core.
+
+| Row | Figure | Run |
+|---|---|---|
+| settling | 9.15 / 9.55 / 8.75 us at tt / ss_cold / ff_hot | step bench, 92d640c |
+| decide_5mv_lo, decide_5mv_hi, function | met at tt, ss_cold and ff_hot | step bench, 92d640c |
+| saturation_flags, saturation_quiet | met at tt, ss_cold and ff_hot | saturation bench, 92d640c |
+| threshold, hysteresis | -8.91 dB rising, -7.22 dB falling, 1.69 dB at tt | threshold bench, 3282eb3 |
+| sensitivity | 3.63 mV at tt (stretch, missed) | sensitivity bench, 3282eb3 |
+| threshold_model, model_agreement | -8.77 dB, 0.22 dB at tt | model bench, 3282eb3 |
+| envelope_hold | met at tt, ss_cold and ff_hot | envelope bench, 943b680 |
+| idle | met at tt, with no HYS edge | idle bench, 943b680 |
+| logic_bench, logic_reset | 0 failures and 0 unknown outputs at SAT_COUNT 1 and 4 | make logic, f326c83 |
+| flow_routed, flow_slack | 0 violations, 0.190 ns | make flow, f326c83 |
 
 as_core is drawn, and every bench that contains it simulated Magic's extraction of the layout
 (capacitance only), while the other blocks are schematics with junction areas and estimated wire
@@ -221,7 +239,9 @@ mismatch run shared for its first 35 minutes, so that wall time is not the figur
 machine. A second clean clone, of 7fb4052 (the same circuit and tables, before the sign-off
 tables were copied), ended the same way on the idle machine in 1702 s and 170.1 CPU minutes.
 Earlier runs on an idle machine took 1382 s and 131.6 CPU minutes (ce44761) and 1476 s
-and 140.7 CPU minutes (e491b23). On a 2-core machine the CPU time of 007f5f8 comes to about
+and 140.7 CPU minutes (e491b23). With the dwells of as_logic the clean-clone run of dd6e31c had
+run for more than 80 minutes without finishing, over the 30-minute aim; signoff/pending
+(ci_time) gives the causes found. On a 2-core machine the CPU time of 007f5f8 comes to about
 100 minutes.
 
 ## 5. Benches
