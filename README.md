@@ -63,9 +63,9 @@ the figures below, each on the schematic with the extracted core.
 
 | Row | Figure | Run |
 |---|---|---|
-| settling | 9.15 / 9.55 / 8.75 us at tt / ss_cold / ff_hot | step bench, 92d640c |
-| decide_5mv_lo, decide_5mv_hi, function | met at tt, ss_cold and ff_hot | step bench, 92d640c |
-| saturation_flags, saturation_quiet | met at tt, ss_cold and ff_hot | saturation bench, 92d640c |
+| settling | 9.15 / 9.55 / 8.75 us at tt / ss_cold / ff_hot | step bench, fc7fbd3 (KLU solver) |
+| decide_5mv_lo, decide_5mv_hi, function | met at tt, ss_cold and ff_hot | step bench, fc7fbd3 (KLU solver) |
+| saturation_flags, saturation_quiet | met at tt, ss_cold and ff_hot | saturation bench, fc7fbd3 (KLU solver) |
 | threshold, hysteresis | -8.91 dB rising, -7.22 dB falling, 1.69 dB at tt | threshold bench, 3282eb3 |
 | sensitivity | 3.63 mV at tt (stretch, missed) | sensitivity bench, 3282eb3 |
 | threshold_model, model_agreement | -8.77 dB, 0.22 dB at tt | model bench, 3282eb3 |
