@@ -124,7 +124,7 @@ def judge_near(table):
     _, (first, last) = stretches(scale, table["stretch"], (0, 1), NEAR_SHORTEST)
 
     # The first fall releases the hold after reset, near 22 us, so the window opens there
-    # when it comes after the lead-in.
+    # when it comes after its lead-in.
     release = next((time for time, sign in crossings(scale, mode, level) if sign < 0), None)
     if release is not None and release > first:
         first = release + 1e-12

@@ -195,7 +195,7 @@ def test_near_counts_after_the_release_from_reset():
 
 
 def test_near_counts_after_the_lead_in_when_the_release_came_first():
-    # released at 15 us, before the lead-in ends; a pulse at 10 us is not counted either
+    # released at 15 us, before its lead-in ends; a pulse at 10 us is not counted either
     def mode(time):
         return float(time < 15e-6 and not 10e-6 <= time < 11e-6 or 60e-6 <= time < 90e-6)
     figures = envelope.judge_near(near_table(mode))
