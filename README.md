@@ -46,33 +46,17 @@ voltage.
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 007f5f8
-(`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-22). That
-run ended in SIGNOFF PASS for the channel, with every row met and all four planted faults
-caught, and in SIGNOFF PASS for the core. The sensitivity stretch row is printed as missed and
-gates nothing. The table gives each row's worst figure at each corner. tools/results_table.py
-wrote it from that run's spec/table.md and spec/values.csv. The offset row is the 3-sigma range
-of 30 mismatch samples at tt, the amp_offset rows the 3-sigma ranges of 30 samples at tt and at
-ss_cold, and ratio_mismatch the sigma of 30 samples at tt.
-
-Later commits add the idle dwell and the release dwell of as_logic, the envelope bench and the
-retimed search and tester benches. No analog device changed. A clean-clone `.ci/run` of dd6e31c,
-which holds them, was started, and its result is not in this table because it had not finished
-after 80 minutes (signoff/pending, ci_time). On the dwells, `signoff sim` of single benches gave
-the figures below, each on the schematic with the extracted core.
-
-| Row | Figure | Run |
-|---|---|---|
-| settling | 9.15 / 9.55 / 8.75 us at tt / ss_cold / ff_hot | step bench, fc7fbd3 (KLU solver) |
-| decide_5mv_lo, decide_5mv_hi, function | met at tt, ss_cold and ff_hot | step bench, fc7fbd3 (KLU solver) |
-| saturation_flags, saturation_quiet | met at tt, ss_cold and ff_hot | saturation bench, fc7fbd3 (KLU solver) |
-| threshold, hysteresis | -8.91 dB rising, -7.22 dB falling, 1.69 dB at tt | threshold bench, 3282eb3 |
-| sensitivity | 3.63 mV at tt (stretch, missed) | sensitivity bench, 3282eb3 |
-| threshold_model, model_agreement | -8.77 dB, 0.22 dB at tt | model bench, 3282eb3 |
-| envelope_hold | met at tt, ss_cold and ff_hot | envelope bench, 943b680 |
-| idle | met at tt, with no HYS edge | idle bench, 943b680 |
-| logic_bench, logic_reset | 0 failures and 0 unknown outputs at SAT_COUNT 1 and 4 | make logic, f326c83 |
-| flow_routed, flow_slack | 0 violations, 0.190 ns | make flow, f326c83 |
+The figures below come from the spec check of one run of `.ci/run` on a clean clone of commit
+dd6e31c (`signoff run signoff/alarmsense.toml`, 2026-12-23), which holds the dwells of as_logic
+and the envelope bench. That check passed 28 of 28 items in 4291 s, with the sensitivity
+stretch row printed as missed. The rest of that run (the four planted faults, the verdict
+line and signoff/core.toml) is not recorded here, because it had not ended when the table was
+written, and its wall time and CPU minutes are not recorded either. The table gives each row's
+worst figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
+spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, the
+amp_offset rows the 3-sigma ranges of 30 samples at tt and at ss_cold, and ratio_mismatch the
+sigma of 30 samples at tt. envelope_hold runs at tt in CI. Runs of its bench by `signoff sim`
+at ss_cold and ff_hot on 943b680 met it too.
 
 as_core is drawn, and every bench that contains it simulated Magic's extraction of the layout
 (capacitance only), while the other blocks are schematics with junction areas and estimated wire
@@ -87,8 +71,8 @@ common-mode loop in the schematic of as_preamp, so its figure is schematic.
 | decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
 | rejection | at least 30 | 43.9 | 40.42 | 44.16 | dB | schematic, extracted core | met on the schematic |
-| settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
-| power | at most 2.5 | 1.703 |  |  | mW | schematic, extracted core | met on the schematic |
+| settling | at most 20 | 9.151 | 9.551 | 8.751 | us | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.705 |  |  | mW | schematic, extracted core | met on the schematic |
 | model_agreement |  | 0.2188 |  |  | dB | schematic, extracted core |  |
 | threshold_model | at least -11, at most -7 | -8.766 |  |  | dB | schematic, extracted core | met on the schematic |
 | function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
@@ -98,12 +82,13 @@ common-mode loop in the schematic of as_preamp, so its figure is schematic.
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_routed | at most 0 | 0 |  |  |  | configured | met |
-| flow_slack | at least 0 | 0.213 |  |  | ns | configured | met |
+| flow_slack | at least 0 | 0.1902 |  |  | ns | configured | met |
 | sensitivity | at most 2.5 | 3.626 | 3.326 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
 | hysteresis | at least 0.5, at most 3 | 1.688 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
 | saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
+| envelope_hold | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | vsat_margin | at least 3 | 3.895 | 4.083 | 3.69 | dB | schematic | met on the schematic |
 | sat_hysteresis | at least 10 | 23.09 | 20.3 | 27.24 | mV | schematic | met on the schematic |
 | test_path | at least -0.5, at most 0.5 | 0.01092 | 0.01018 | 0.01201 | dB | schematic | met on the schematic |
@@ -116,13 +101,13 @@ The sensitivity stretch row is missed. Its figure is now the carrier floor of th
 below which MODE_HI is held high as the safe mode (notes/logic-idle-oscillation.md). It stands in
 signoff/pending.
 
-The drawn core passes signoff/core.toml at the three corners: zero DRC errors in KLayout and
+In the clean-clone run of 007f5f8 the drawn core passed signoff/core.toml at the three corners: zero DRC errors in KLayout and
 Magic, an LVS match of 104 devices and 11 ports, and the Schmitt window referred to the detector
 outputs of 0.53 to 0.58 mV on the extracted core (at most 1 mV). Its area is 35743 um2, and
 doc/core_layout.png shows it: the hold-capacitor array with dummy columns, the follower quad and
 the two bleed stacks, and the preamplifier's pairs in ABBA groups with dummies.
 
-The four planted faults fail their rows in that run (section 5). tests/faults/lpf_bridge_crossed.patch
+The four planted faults failed their rows in the clean-clone run of 007f5f8 (section 5), and the logic fault fails the new logic testbench with 166 failures (signoff sim of the fault patch on a copy). tests/faults/lpf_bridge_crossed.patch
 cross-wires the filter's bridging capacitors and fails the rejection row. The layout fault
 tests/faults/core_load_link.patch links two segments of a preamplifier load in the layout
 script, and the offset row on the extracted core fails.
