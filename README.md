@@ -46,12 +46,11 @@ voltage.
 
 ## 2. Results
 
-The figures below come from the spec check of one run of `.ci/run` on a clean clone of commit
-dd6e31c (`signoff run signoff/alarmsense.toml`, 2026-12-23), which holds the dwells of as_logic
-and the envelope bench. That check passed 28 of 28 items in 4291 s, with the sensitivity
-stretch row printed as missed. The rest of that run (the four planted faults, the verdict
-line and signoff/core.toml) is not recorded here, because it had not ended when the table was
-written, and its wall time and CPU minutes are not recorded either. The table gives each row's
+The figures below come from one run of `.ci/run` on a clean clone of commit dd6e31c
+(`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-23), which
+holds the dwells of as_logic and the envelope bench. It exited 0 with SIGNOFF PASS for the
+channel (28 of 28 spec items, 4 of 4 faults caught) and for the core, in 5210 s and 554.2 CPU
+minutes on 8 cores, over the aim of 30 minutes and 200 CPU minutes (signoff/pending, ci_time). The table gives each row's
 worst figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
 spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, the
 amp_offset rows the 3-sigma ranges of 30 samples at tt and at ss_cold, and ratio_mismatch the
@@ -224,9 +223,8 @@ mismatch run shared for its first 35 minutes, so that wall time is not the figur
 machine. A second clean clone, of 7fb4052 (the same circuit and tables, before the sign-off
 tables were copied), ended the same way on the idle machine in 1702 s and 170.1 CPU minutes.
 Earlier runs on an idle machine took 1382 s and 131.6 CPU minutes (ce44761) and 1476 s
-and 140.7 CPU minutes (e491b23). With the dwells of as_logic the clean-clone run of dd6e31c had
-run for more than 80 minutes without finishing, over the 30-minute aim; signoff/pending
-(ci_time) gives the causes found. On a 2-core machine the CPU time of 007f5f8 comes to about
+and 140.7 CPU minutes (e491b23). With the dwells of as_logic the clean-clone run of dd6e31c took
+5210 s and 554.2 CPU minutes, over the aim; signoff/pending (ci_time) gives the causes found. On a 2-core machine the CPU time of 007f5f8 comes to about
 100 minutes.
 
 ## 5. Benches
