@@ -30,13 +30,14 @@ RTN   tn    tinn 500
 
 VHYS  hys   0    0
 VTSEL tsel  0    0
+VGAIN gain  0    0
 
 * ----------------------------------------------------------------------------
 * Amplifiers, each loading one peak detector
 * ----------------------------------------------------------------------------
-XS    inp inn cm   cm   sop son 0    0   vbn vbin vpdb vdda 0 as_amp nu={nu_s}
+XS    inp inn cm   cm   sop son 0    0   gain vbn vbin vpdb vdda 0 as_amp nu={nu_s}
 XPDS  sop son holds vbn vdda 0 as_pd
-XI    inp inn tinp tinn iop ion tsel hys vbn vbin vpdb vdda 0 as_amp nu={nu_i}
+XI    inp inn tinp tinn iop ion tsel hys gain vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDI  iop ion holdi vbn vdda 0 as_pd
 
 .save v(sop) v(son) v(iop) v(ion) v(vdda)

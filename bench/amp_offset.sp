@@ -18,13 +18,14 @@ XBIAS vbn_gm vbn vbp_sw vbin vpdb vdda 0 as_bias
 * Amplifiers from a 1 kOhm source at 0.9 V, each loading its detector
 * ----------------------------------------------------------------------------
 VCM   cm   0 0.9
+VGAIN gain 0 0
 RSP   cm   inp 500
 RSN   cm   inn 500
 RTP   cm   tinp 500
 RTN   cm   tinn 500
-XS    inp inn cm   cm   sop son 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_s}
+XS    inp inn cm   cm   sop son 0 0 gain vbn vbin vpdb vdda 0 as_amp nu={nu_s}
 XPDS  sop son holds vbn vdda 0 as_pd
-XI    inp inn tinp tinn iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
+XI    inp inn tinp tinn iop ion 0 0 gain vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDI  iop ion holdi vbn vdda 0 as_pd
 
 .save v(xs.xcore.xop) v(xs.xcore.xon) v(xi.xcore.xop) v(xi.xcore.xon)

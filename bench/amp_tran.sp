@@ -19,12 +19,13 @@ XBIAS vbn_gm vbn vbp_sw vbin vpdb vdda 0 as_bias
 * 20 MHz source, 1 kOhm differential at 0.9 V common mode
 * ----------------------------------------------------------------------------
 VCM   cm    0    0.9
+VGAIN gain  0    0
 VSP   sp    cm   sin(0 0.00375 20e6)
 VSN   sn    cm   sin(0 -0.00375 20e6)
 RSP   sp    inp  500
 RSN   sn    inn  500
 
-XI    inp inn cm cm iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
+XI    inp inn cm cm iop ion 0 0 gain vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDI  iop ion holdi vbn vdda 0 as_pd
 
 .save v(iop) v(ion)

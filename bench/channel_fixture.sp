@@ -25,9 +25,9 @@ RTP   tcm    test_inp 500
 RTN   tcm    test_inn 500
 
 * ---- channel --------------------------------------------------------------------
-XCH   inp inn test_inp test_inn hys tsel cmp sat_s sat_i idle vdda vddd 0 as_channel
+XCH   inp inn test_inp test_inn hys tsel gain cmp sat_s sat_i idle vdda vddd 0 as_channel
 AIN   [clk rst_n cmp sat_s sat_i idle] [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle] to_logic
-AOUT  [d_mode_hi d_hys d_tsel] [mode_hi hys tsel] from_logic
+AOUT  [d_mode_hi d_hys d_tsel d_gain] [mode_hi hys tsel gain] from_logic
 CMODE mode_hi 0 50f
 
 * One threshold at mid-supply: a window between in_low and in_high gives unknown states,

@@ -41,7 +41,8 @@ module logic_tb #(
     real        hold_s, hold_i;
     logic       cmp, sat_s, sat_i, idle;
     logic       mode_hi, hys, tsel;
-    logic [2:0] test_out;
+    logic [3:0] test_out;
+    logic       gain;
 
     assign cmp   = direct ? cmp_drive   : model_cmp;
     assign sat_s = direct ? sat_s_drive : model_sat_s;
@@ -53,7 +54,7 @@ module logic_tb #(
         .RELEASE(RELEASE), .SAT_WINDOW(SAT_WINDOW), .SAT_COUNT(SAT_COUNT)
     ) dut (
         .clk, .rst_n, .cmp, .sat_s, .sat_i, .idle, .q_hi, .tm,
-        .mode_hi, .hys, .tsel, .test_out
+        .mode_hi, .hys, .tsel, .gain, .test_out
     );
 
     logic_channel channel (
@@ -87,7 +88,7 @@ module logic_tb #(
     logic       dec_ref, idle_ref;
     logic [1:0] sat_ref;
     logic       exp_mode_hi = 1'b1, exp_hys = 1'b0, exp_tsel = 1'b0;
-    logic [2:0] exp_test_out = 3'b000;
+    logic [3:0] exp_test_out = 4'b0000;
 
     task automatic reference_reset();
         in_reset      = 1'b1;
@@ -108,7 +109,7 @@ module logic_tb #(
         exp_mode_hi    = 1'b1;
         exp_hys        = 1'b0;
         exp_tsel       = 1'b0;
-        exp_test_out   = 3'b000;
+        exp_test_out   = 4'b0000;
     endtask
 
     initial reference_reset();
@@ -141,7 +142,7 @@ module logic_tb #(
             exp_mode_hi  = cause || clear_run < RELEASE;
             exp_hys      = dec_ref | idle_ref;
             exp_tsel     = used.tm;
-            exp_test_out = used.tm ? {used.sat_i, used.sat_s, used.cmp} : 3'b000;
+            exp_test_out = used.tm ? {1'b0, used.sat_i, used.sat_s, used.cmp} : 4'b0000;
             clear_run    = cause ? 0 : clear_run + 1;
 
             // debounce window over this and the last DEBOUNCE - 1 edges
@@ -532,7 +533,7 @@ module logic_tb #(
         expect_now(1'b0, hys, "HYS 1 ns into reset");
         expect_now(1'b0, tsel, "TSEL 1 ns into reset");
         checks++;
-        if (test_out !== 3'b000) fail("TEST_OUT 1 ns into reset");
+        if (test_out !== 4'b0000) fail("TEST_OUT 1 ns into reset");
         #(low_ns - 1.0);
         if (release_offset_ns != 0.0) begin
             @(posedge clk);
@@ -600,7 +601,7 @@ module logic_tb #(
         #1000.0;
         expect_now(1'b1, tsel, "TSEL with TM high");
         checks++;
-        if (test_out !== 3'b111) fail($sformatf("TEST_OUT %b at 40 mV, -10 dB, expected 111", test_out));
+        if (test_out !== 4'b0111) fail($sformatf("TEST_OUT %b at 40 mV, -10 dB, expected 0111", test_out));
         tm = 1'b0;
         #1000.0;
         expect_now(1'b0, tsel, "TSEL with TM low");
@@ -793,7 +794,7 @@ module logic_tb #(
             {sat_i_drive, sat_s_drive, cmp_drive} = 3'(code);
             repeat (4) @(negedge clk);
             checks++;
-            if (test_out !== 3'(code)) fail($sformatf("TEST_OUT %b, expected %b", test_out, 3'(code)));
+            if (test_out !== 4'(code)) fail($sformatf("TEST_OUT %b, expected %b", test_out, 4'(code)));
         end
         after_edge();
         {sat_i_drive, sat_s_drive, cmp_drive} = 3'b000;
@@ -801,7 +802,7 @@ module logic_tb #(
         repeat (4) @(negedge clk);
         expect_now(1'b0, tsel, "TSEL after TM dropped");
         checks++;
-        if (test_out !== 3'b000) fail("TEST_OUT not 0 after TM dropped");
+        if (test_out !== 4'b0000) fail("TEST_OUT not 0 after TM dropped");
         repeat (20 + RELEASE) @(negedge clk);
 
         // ---- reset mid-run, released near a rising edge ----

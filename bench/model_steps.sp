@@ -10,6 +10,7 @@
 VDDA  vdda  0 PWL(0 0 1u {vdd})
 VDDD  vddd  0 PWL(0 0 1u {vdd})
 VTSEL tsel  0 0
+VGAIN gain  0 0
 VHYS  hys_s 0 0
 RHYS  hys_s hys 1k
 
@@ -37,7 +38,7 @@ RTP   tcm   test_inp 500
 RTN   tcm   test_inn 500
 
 * ---- channel as instantiated, with the logic's input buffers as loads -------------
-XCH   inp inn test_inp test_inn hys tsel cmp sat_s sat_i idle vdda vddd 0 as_channel
+XCH   inp inn test_inp test_inn hys tsel gain cmp sat_s sat_i idle vdda vddd 0 as_channel
 XLD1  cmp   0 0 vddd vddd lcmp  sky130_fd_sc_hd__buf_2
 XLD2  sat_s 0 0 vddd vddd lsats sky130_fd_sc_hd__buf_2
 XLD3  sat_i 0 0 vddd vddd lsati sky130_fd_sc_hd__buf_2

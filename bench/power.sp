@@ -31,7 +31,7 @@ RTN   tcm    test_inn 500
 * ============================================================================
 * macro, with a gate load on each output from a supply of its own
 * ============================================================================
-XTOP  inp inn test_inp test_inn clk rst_n low low mode_hi to2 to1 to0 vdda vddd 0 alarmsense
+XTOP  inp inn test_inp test_inn clk rst_n low low mode_hi to3 to2 to1 to0 vdda vddd 0 alarmsense
 XL0   mode_hi 0 0 vload vload l0 sky130_fd_sc_hd__buf_2
 XL1   to2     0 0 vload vload l1 sky130_fd_sc_hd__buf_2
 XL2   to1     0 0 vload vload l2 sky130_fd_sc_hd__buf_2

@@ -15,6 +15,7 @@ XBIAS vbn_gm vbn vbp_sw vbin vpdb vdda 0 as_bias
 
 * ---- 1 kOhm differential source at 0.9 V; tester inputs idle -------------------
 VCM   cm    0    0.9
+VGAIN gain  0    0
 VSP   sp    cm   dc 0 ac 0.5
 VSN   sn    cm   dc 0 ac 0.5 180
 RSP   sp    inp  500
@@ -24,11 +25,11 @@ RTN   cm    tinn 500
 
 * ---- carrier path: filter, Amp_S and its detector ----------------------------------
 XLPF  inp inn tinp tinn fop fon 0 vbn_gm vbin vdda 0 as_lpf3
-XS    fop fon vbin vbin sop son 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_s}
+XS    fop fon vbin vbin sop son 0 0 gain vbn vbin vpdb vdda 0 as_amp nu={nu_s}
 XPDS  sop son holds vbn vdda 0 as_pd
 
 * ---- interference path: Amp_I and its detector -------------------------------------
-XI    inp inn tinp tinn iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
+XI    inp inn tinp tinn iop ion 0 0 gain vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDI  iop ion holdi vbn vdda 0 as_pd
 
 .save v(inp) v(inn) v(fop) v(fon) v(sop) v(son) v(iop) v(ion)

@@ -16,7 +16,7 @@ RTP   tcm   test_inp 500
 RTN   tcm   test_inn 500
 
 * ---- whole channel, so the filter and Amp_S carry their real loads ------------------
-XCH   inp inn test_inp test_inn low low cmp sat_s sat_i idle vdda vddd 0 as_channel
+XCH   inp inn test_inp test_inn low low low cmp sat_s sat_i idle vdda vddd 0 as_channel
 XLD1  cmp   0 0 vddd vddd lcmp  sky130_fd_sc_hd__buf_2
 XLD2  sat_s 0 0 vddd vddd lsats sky130_fd_sc_hd__buf_2
 XLD3  sat_i 0 0 vddd vddd lsati sky130_fd_sc_hd__buf_2

@@ -33,8 +33,8 @@ VIIN  iin   cin  sin(0 -0.06325 20e6)
 RIIP  iip   iinp 500
 RIIN  iin   iinn 500
 
-XS    sinp sinn cm cm sop son 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_s}
-XI    iinp iinn cm cm iop ion 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
+XS    sinp sinn cm cm sop son 0 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_s}
+XI    iinp iinn cm cm iop ion 0 0 0 vbn vbin vpdb vdda 0 as_amp nu={nu_i}
 XPDS  sop son holds vbn vdda 0 as_pd
 XPDI  iop ion holdi vbn vdda 0 as_pd
 VPSD  vpdb  vpsd 0

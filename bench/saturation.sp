@@ -17,7 +17,7 @@ BSN   srcn    0 V = 0.9 - 0.5 * v(carrier) * (sin(2*pi*5e6*time) + pow(10, -v(ci
 * ============================================================================
 VTIE  tie    0 0
 ATIE  [tie tie] [d_q_hi d_tm] to_logic
-ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle d_q_hi d_tm] [d_mode_hi d_hys d_tsel d_to2 d_to1 d_to0] logic
+ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle d_q_hi d_tm] [d_mode_hi d_hys d_tsel d_gain d_to3 d_to2 d_to1 d_to0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/as_logic.vvp"]
 
 .tran 1n 50u 0 2n

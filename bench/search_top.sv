@@ -21,18 +21,19 @@ module search_top #(
     output logic mode_hi,
     output logic hys,
     output logic tsel,
+    output logic gain,
     output logic high_ci,
     output logic strobe,
     output logic done,
     output logic c8, c7, c6, c5, c4, c3, c2, c1, c0
 );
 
-    logic [2:0] test_out;
+    logic [3:0] test_out;
     logic [8:0] code;
 
     as_logic u_logic (
         .clk, .rst_n, .cmp, .sat_s, .sat_i, .idle, .q_hi(1'b0), .tm(1'b0),
-        .mode_hi, .hys, .tsel, .test_out
+        .mode_hi, .hys, .tsel, .gain, .test_out
     );
 
     generate

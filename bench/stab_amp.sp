@@ -22,10 +22,11 @@ XBI   gmi   vbn_i  vbpi   vbini  vpdb_i vdda 0 as_bias
 * A probe injects a series voltage in one run and a current into the gate side
 * in the next; the other probes stay at zero, which closes their loops.
 VCM   cm    0    0.9
+VGAIN gain  0    0
 RSP   cm    inp  500
 RSN   cm    inn  500
-XS    inp inn cm cm sop son 0 0 vbn_s vbins vpdb_s vdda 0 mid_s sen_s ofs_s ofg_s as_amp_core nu={nu_s}
-XI    inp inn cm cm iop ion 0 0 vbn_i vbini vpdb_i vdda 0 mid_i sen_i ofs_i ofg_i as_amp_core nu={nu_i}
+XS    inp inn cm cm sop son 0 0 gain vbn_s vbins vpdb_s vdda 0 mid_s sen_s ofs_s ofg_s as_amp_core nu={nu_s}
+XI    inp inn cm cm iop ion 0 0 gain vbn_i vbini vpdb_i vdda 0 mid_i sen_i ofs_i ofg_i as_amp_core nu={nu_i}
 XPDS  sop son holds vbn_s vdda 0 as_pd
 XPDI  iop ion holdi vbn_i vdda 0 as_pd
 

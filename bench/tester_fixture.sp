@@ -21,7 +21,7 @@ CTM   tm     0  5f
 VTIE  tie    0  0
 AQHI  [tie] [d_q_hi] to_logic
 ATM   [tm]  [d_tm]   to_logic
-ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle d_q_hi d_tm] [d_mode_hi d_hys d_tsel d_to2 d_to1 d_to0] logic
+ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle d_q_hi d_tm] [d_mode_hi d_hys d_tsel d_gain d_to3 d_to2 d_to1 d_to0] logic
 ATO   [d_to2 d_to1 d_to0] [to2 to1 to0] from_logic
 CTO2  to2    0  50f
 CTO1  to1    0  50f

@@ -13,7 +13,7 @@ BSN   srcn   0 V = 0.9 - 0.5 * {carrier} * (sin(2*pi*5e6*time) + pow(10, -v(ci_d
 * mode logic and controller
 * ============================================================================
 ALOG  [d_clk d_rst_n d_cmp d_sat_s d_sat_i d_idle]
-+     [d_mode_hi d_hys d_tsel d_high_ci d_strobe d_done d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] logic
++     [d_mode_hi d_hys d_tsel d_gain d_high_ci d_strobe d_done d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] logic
 ASTB  [d_strobe d_done] [strobe done] from_logic
 ACODE [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [c8 c7 c6 c5 c4 c3 c2 c1 c0] code_bits
 CSTB  strobe  0 5f

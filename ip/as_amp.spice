@@ -56,7 +56,7 @@ XM3N   CP     DN     VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1   nf=4 ad=2.9 
 * ============================================================================
 * SENSE is the gate of the CMFB sense device. as_amp ties it to the load
 * midpoint MID; the stability testbench probes between the two instead.
-.subckt as_amp_core INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS MID SENSE
+.subckt as_amp_core INP INN TINP TINN OUTP OUTN TSEL HYS GAIN VBN_SW VBIN VPDB VDDA VSS MID SENSE
 + OFS OFG nu=102
 
 * ----------------------------------------------------------------------------
@@ -193,7 +193,7 @@ XRON   OUTN   VPDB   VSS  sky130_fd_pr__res_high_po_0p35 l=365
 * ============================================================================
 * amplifier
 * ============================================================================
-.subckt as_amp INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS
+.subckt as_amp INP INN TINP TINN OUTP OUTN TSEL HYS GAIN VBN_SW VBIN VPDB VDDA VSS
 + nu=102
-XCORE  INP INN TINP TINN OUTP OUTN TSEL HYS VBN_SW VBIN VPDB VDDA VSS MID MID OFS OFS as_amp_core nu={nu}
+XCORE  INP INN TINP TINN OUTP OUTN TSEL HYS GAIN VBN_SW VBIN VPDB VDDA VSS MID MID OFS OFS as_amp_core nu={nu}
 .ends as_amp

@@ -4,12 +4,14 @@
 `timescale 1ns / 1ps
 
 module as_logic #(
-    parameter int DEBOUNCE   = 4,
-    parameter int HOLDOFF    = 128,
-    parameter int IDLE_DWELL = 16,
-    parameter int RELEASE    = 64,
-    parameter int SAT_WINDOW = 16,
-    parameter int SAT_COUNT  = 1
+    parameter int DEBOUNCE    = 4,
+    parameter int HOLDOFF     = 128,
+    parameter int IDLE_DWELL  = 16,
+    parameter int RELEASE     = 64,
+    parameter int SAT_WINDOW  = 16,
+    parameter int SAT_COUNT   = 1,
+    parameter int GAIN_UP     = 32,
+    parameter int GAIN_SETTLE = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,7 +24,8 @@ module as_logic #(
     output logic       mode_hi,
     output logic       hys,
     output logic       tsel,
-    output logic [2:0] test_out
+    output logic       gain,
+    output logic [3:0] test_out
 );
 
     // ---- reset synchroniser ------------------------------------------------
@@ -83,10 +86,13 @@ module as_logic #(
     logic          dec;
     logic [CW-1:0] dec_count;
     logic          idle_flag;
+    logic          settling;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             dec       <= 1'b0;
+            dec_count <= '0;
+        end else if (settling) begin
             dec_count <= '0;
         end else if (idle_flag) begin
             dec       <= 1'b1;
@@ -182,7 +188,7 @@ module as_logic #(
     logic [RW-1:0] clear;
     logic          released;
 
-    assign cause = !decided | dec | (|sat_flag) | idle_flag | q_hi_s;
+    assign cause = !decided | settling | dec | (|sat_flag) | idle_flag | q_hi_s;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -198,6 +204,47 @@ module as_logic #(
         end
     end
 
+    // ---- gain state --------------------------------------------------------
+    // The up count runs only after the hold-off, so that the held levels' rise from
+    // rest at power-up is not taken for a small carrier.
+    localparam int UW = $clog2(GAIN_UP);
+    localparam int GW = $clog2(GAIN_SETTLE);
+    logic [UW-1:0] up_count;
+    logic [GW-1:0] settle_count;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            gain         <= 1'b0;
+            settling     <= 1'b0;
+            up_count     <= '0;
+            settle_count <= '0;
+        end else if (settling) begin
+            up_count <= '0;
+            if (settle_count == GW'(GAIN_SETTLE - 1)) begin
+                settling     <= 1'b0;
+                settle_count <= '0;
+            end else begin
+                settle_count <= settle_count + 1'b1;
+            end
+        end else if (gain) begin
+            up_count <= '0;
+            if (sat_s_s) begin
+                gain     <= 1'b0;
+                settling <= 1'b1;
+            end
+        end else if (ready && idle_flag) begin
+            if (up_count == UW'(GAIN_UP - 1)) begin
+                gain     <= 1'b1;
+                settling <= 1'b1;
+                up_count <= '0;
+            end else begin
+                up_count <= up_count + 1'b1;
+            end
+        end else begin
+            up_count <= '0;
+        end
+    end
+
     // ---- outputs -----------------------------------------------------------
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -209,7 +256,7 @@ module as_logic #(
             mode_hi  <= cause | !released;
             hys      <= dec | idle_flag;
             tsel     <= tm_s;
-            test_out <= tm_s ? {sat_i_s, sat_s_s, cmp_s} : 3'b000;
+            test_out <= tm_s ? {gain, sat_i_s, sat_s_s, cmp_s} : 4'b0000;
         end
     end
 
