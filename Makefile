@@ -91,10 +91,16 @@ mismatch: all core-layout
 	$(PYTHON) tools/mismatch.py --seed $(SEED) --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
 	  $(if $(SETS),--only $(SETS))
 
-# ---- multi-tone signals near the threshold, outside CI -----------------------------
+# ---- multi-tone signals, outside CI ------------------------------------------------
 ENVELOPE_JOBS ?= 3
 
+# The hold bench's tables are copied whether its row is met or not, and signoff's exit code stands.
 envelope: all core-layout python-packages
+	signoff sim signoff/envelope.toml envelope --corner tt,ss_cold,ff_hot -j $(ENVELOPE_JOBS) \
+	  --out build/envelope-hold/envelope; status=$$?; \
+	  $(PYTHON) tools/datasheet.py --copy-signoff build/envelope-hold --only envelope \
+	    --run "make envelope (signoff sim of signoff/envelope.toml) at commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+	  && exit $$status
 	$(PYTHON) tools/envelope_near.py --jobs $(ENVELOPE_JOBS)
 
 # ---- model: fit at tt, both bisections, and the decision map -------------------------

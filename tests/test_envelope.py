@@ -316,11 +316,15 @@ def test_run_without_its_table_is_a_failed_row(tmp_path, monkeypatch):
 
 
 # ---- configuration ---------------------------------------------------------------------
-def test_hold_row_runs_at_tt_and_make_corners_runs_every_corner(monkeypatch):
+def test_hold_row_runs_outside_ci_at_every_corner_and_crossing(monkeypatch):
     monkeypatch.chdir(ROOT)
     config = tomllib.loads((ROOT / "signoff/alarmsense.toml").read_text())
-    row = next(spec for spec in config["spec"] if spec["name"] == "envelope_hold")
-    assert row["figure"] == "envelope.envelope_ok" and row["corners"] == ["tt"] and row["reason"]
+    assert not [spec for spec in config["spec"] if spec["name"] == "envelope_hold"]
+    assert not [bench for bench in config["bench"] if bench["name"] == "envelope"]
+    hold = tomllib.loads((ROOT / "signoff/envelope.toml").read_text())
+    row = next(spec for spec in hold["spec"] if spec["name"] == "envelope_hold")
+    assert row["figure"] == "envelope.envelope_ok" and "corners" not in row
+    assert {corner["name"] for corner in hold["corner"]} == {"tt", "ss_cold", "ff_hot"}
     entries, benches = corners.configuration("signoff/crossings.toml")
     assert "envelope" in benches and "envelope_near" not in benches
     assert {"tt", "ss_cold", "ff_hot", "ss_cold_rclow", "tt_cold_rclow"} <= set(entries)

@@ -505,9 +505,9 @@ def build(root):
     return "\n".join(out) + "\n"
 
 
-def copy_signoff(folder, run, root):
+def copy_signoff(folder, run, root, names=SIGNOFF):
     """Copy FOLDER/NAME/spec/{table.md,values.csv} into doc/signoff/NAME/ with a line naming the run."""
-    for name in SIGNOFF:
+    for name in names:
         source = Path(folder) / name / "spec"
         target = Path(root) / "doc" / "signoff" / name
         for file in ("table.md", "values.csv"):
@@ -526,12 +526,13 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--copy-signoff", metavar="FOLDER")
     parser.add_argument("--run", help="the run that made the copied tables")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="copy these configurations' tables alone")
     args = parser.parse_args(argv)
     try:
         if args.copy_signoff:
             if not args.run:
                 raise SheetError("--copy-signoff needs --run naming the run")
-            copy_signoff(args.copy_signoff, args.run, args.root)
+            copy_signoff(args.copy_signoff, args.run, args.root, args.only or SIGNOFF)
             print(f"datasheet: copied the sign-off tables of {args.run}")
             return 0
         text = build(args.root)
