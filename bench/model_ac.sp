@@ -8,7 +8,8 @@
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vdd}
 VTSEL tsel  0 0
-VGAIN gain  0 0
+VGAIN gain_c 0 0
+BGAIN gain  0 V = {vdd} * v(gain_c)
 VHYS  hys_c 0 0
 BHYS  hys_s 0 V = {vdd} * v(hys_c)
 RHYS  hys_s hys 1k
@@ -55,5 +56,17 @@ let amp_i  = (v(xch.aip) - v(xch.ain)) / (v(srcp) - v(srcn))
 let amp_i_re = real(amp_i)
 let amp_i_im = imag(amp_i)
 wrdata model_ac_hys.txt amp_i_re amp_i_im
+
+* ---- GAIN high, HYS low: both amplifiers ----
+alter vhys dc = 0
+alter vgain dc = 1
+ac dec 20 500k 100meg
+let amp_s  = (v(xch.asp) - v(xch.asn)) / (v(xch.fop) - v(xch.fon))
+let amp_i  = (v(xch.aip) - v(xch.ain)) / (v(srcp) - v(srcn))
+let amp_s_re = real(amp_s)
+let amp_s_im = imag(amp_s)
+let amp_i_re = real(amp_i)
+let amp_i_im = imag(amp_i)
+wrdata model_ac_gain.txt amp_s_re amp_s_im amp_i_re amp_i_im
 .endc
 .end

@@ -89,7 +89,15 @@ def droop(table, name):
     return float(slope)
 
 
-def fit(ac, ac_hys, carrier, interferer, comparator):
+def gain_step(frequency, low, high, hertz, name):
+    """Ratio of an amplifier's gain with GAIN high to its gain with GAIN low, at one frequency."""
+    step = model_fit.magnitude_at(frequency, high, hertz) / model_fit.magnitude_at(frequency, low, hertz)
+    if not math.isfinite(step) or step <= 1:
+        raise MeasureError(f"{name}'s gain does not rise with GAIN high (ratio {step:.3g})")
+    return float(step)
+
+
+def fit(ac, ac_hys, ac_gain, carrier, interferer, comparator):
     """Model parameters from the tables of the block runs and the offset run's figures."""
     for name in ("decision_mv", "window_mv"):
         if name not in comparator:
@@ -100,8 +108,10 @@ def fit(ac, ac_hys, carrier, interferer, comparator):
     frequency = np.asarray(ac["scale"])
     response = {name: np.asarray(ac[f"{name}_re"]) + 1j * np.asarray(ac[f"{name}_im"]) for name in ("filter", "amp_s", "amp_i")}
     hys = np.asarray(ac_hys["amp_i_re"]) + 1j * np.asarray(ac_hys["amp_i_im"])
-    if not np.allclose(np.asarray(ac_hys["scale"]), frequency):
-        raise MeasureError("the two .ac runs have different frequencies")
+    high = {name: np.asarray(ac_gain[f"{name}_re"]) + 1j * np.asarray(ac_gain[f"{name}_im"]) for name in ("amp_s", "amp_i")}
+    for table in (ac_hys, ac_gain):
+        if not np.allclose(np.asarray(table["scale"]), frequency):
+            raise MeasureError("the .ac runs have different frequencies")
 
     parameters = model_fit.fit_filter(frequency, response["filter"])
 
@@ -114,6 +124,10 @@ def fit(ac, ac_hys, carrier, interferer, comparator):
     ampi_gain, ampi_pole = gains(response["amp_i"])
     ampi_hys_20 = model_fit.magnitude_at(frequency, hys, model_fit.INTERFERER_HZ)
     ampi_gain_hys = ampi_hys_20 * math.sqrt(1 + (model_fit.INTERFERER_HZ / ampi_pole) ** 2)
+
+    # each gain step at its own path's tone
+    amps_gain_step = gain_step(frequency, response["amp_s"], high["amp_s"], model_fit.CARRIER_HZ, "Amp_S")
+    ampi_gain_step = gain_step(frequency, response["amp_i"], high["amp_i"], model_fit.INTERFERER_HZ, "Amp_I")
 
     columns = STEP_COLUMNS[1:] + ["level"]
     steps_s = windows(carrier, columns, STEP_ENDS_US)
@@ -151,6 +165,7 @@ def fit(ac, ac_hys, carrier, interferer, comparator):
         "amps_gain": amps_gain, "amps_pole": amps_pole, "amps_limit": amps["limit"], "amps_degen": amps["degeneration"],
         "ampi_gain": ampi_gain, "ampi_gain_hys": ampi_gain_hys, "ampi_pole": ampi_pole,
         "ampi_limit": ampi["limit"], "ampi_degen": ampi["degeneration"],
+        "amps_gain_step": amps_gain_step, "ampi_gain_step": ampi_gain_step,
         "pds_rest": pds_rest, "pds_follower": pds["follower"], "pds_slope": pds["slope"], "pds_droop": pds_droop,
         "pdi_rest": pdi_rest, "pdi_follower": pdi["follower"], "pdi_slope": pdi["slope"], "pdi_droop": pdi_droop,
         "cmp_offset": 1e-3 * comparator["decision_mv"], "cmp_window": 1e-3 * comparator["window_mv"],
@@ -180,12 +195,12 @@ def compile_model(root, folder):
     return folder / "alarmsense.osdi"
 
 
-def model_trial(root, folder, parameters, carrier_v, home_db, trial_db):
-    """One rising trial on the model: MODE_HI (0 to 1) at the trial, from the home state."""
+def model_trial(root, folder, parameters, carrier_v, home_db, trial_db, gain=0):
+    """One rising trial on the model: MODE_HI (0 to 1) at the trial, from the home state, GAIN 0 or 1."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_card.sp").write_text(card(parameters))
     text = (root / "bench" / "model_trial.sp").read_text()
-    text, count = re.subn(r"^\.param .*$", f".param carrier={carrier_v:.9g} home_db={home_db:.9g} trial_db={trial_db:.9g}",
+    text, count = re.subn(r"^\.param .*$", f".param carrier={carrier_v:.9g} home_db={home_db:.9g} trial_db={trial_db:.9g} gain={gain:d}",
                           text, count=1, flags=re.M)
     if count != 1:
         raise MeasureError("bench/model_trial.sp has no .param line")
@@ -274,6 +289,7 @@ def block_runs(root, folder, header, netlist):
     tables = {deck: read_table(folder / deck / "steps.txt", STEP_COLUMNS) for deck in TONES}
     tables["ac"] = read_table(folder / "model_ac" / "model_ac.txt", AC_COLUMNS)
     tables["ac_hys"] = read_table(folder / "model_ac" / "model_ac_hys.txt", ["amp_i_re", "amp_i_im"])
+    tables["ac_gain"] = read_table(folder / "model_ac" / "model_ac_gain.txt", ["amp_s_re", "amp_s_im", "amp_i_re", "amp_i_im"])
     return tables, ngspice.values(short["offset"])
 
 
@@ -284,7 +300,7 @@ def main():
 
         # ---- block runs and fit ----
         tables, comparator = block_runs(root, folder, header, netlist)
-        parameters, errors = fit(tables["ac"], tables["ac_hys"], tables["model_carrier"], tables["model_interferer"],
+        parameters, errors = fit(tables["ac"], tables["ac_hys"], tables["ac_gain"], tables["model_carrier"], tables["model_interferer"],
                                  comparator)
         (folder / "fit.json").write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
                                                      "parameters": parameters, "errors": errors}, indent=1) + "\n")
@@ -313,7 +329,9 @@ def main():
                "lpf_gain_5m_db": 20 * math.log10(abs(model_fit.filter_response(parameters, [model_fit.CARRIER_HZ])[0])),
                "amp_s_gain": parameters["amps_gain"], "amp_i_gain": parameters["ampi_gain"],
                "amp_s_limit_v": parameters["amps_limit"], "amp_i_limit_v": parameters["ampi_limit"],
-               "follower_gain": parameters["pds_follower"], **errors}
+               "follower_gain": parameters["pds_follower"],
+               "amp_s_gain_step_db": 20 * math.log10(parameters["amps_gain_step"]),
+               "amp_i_gain_step_db": 20 * math.log10(parameters["ampi_gain_step"]), **errors}
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -5,11 +5,11 @@
 `include "constants.vams"
 
 // V(inp, inn) is the open-circuit voltage of the 1 kOhm source, so every gain
-// below includes the loading of the channel's inputs. HYS, CMP, SAT_S, SAT_I,
-// IDLE and MODE_HI are logic levels of 0 to 1 V.
-module alarmsense_model(inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi);
-    inout inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi;
-    electrical inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi;
+// below includes the loading of the channel's inputs. HYS, GAIN, CMP, SAT_S,
+// SAT_I, IDLE and MODE_HI are logic levels of 0 to 1 V.
+module alarmsense_model(inp, inn, hys, gain, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi);
+    inout inp, inn, hys, gain, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi;
+    electrical inp, inn, hys, gain, hold_s, hold_i, cmp, sat_s, sat_i, idle, mode_hi;
 
     // ---- internal states ----
     electrical lpf_real, lpf_x, lpf_v;
@@ -36,6 +36,10 @@ module alarmsense_model(inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, 
     parameter real ampi_limit       = 0.95   from (0:inf);
     parameter real ampi_degen       = 9      from [0:inf);
 
+    // ---- gain switch: each amplifier's gain ratio with GAIN high ----
+    parameter real amps_gain_step   = 4.5    from (0:inf);
+    parameter real ampi_gain_step   = 4.5    from (0:inf);
+
     // ---- detectors: rest level, follower gain, slope voltage, droop (V/s) ----
     parameter real pds_rest     = 0.32;
     parameter real pds_follower = 0.8    from (0:inf);
@@ -60,7 +64,7 @@ module alarmsense_model(inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, 
     parameter real flag_width   = 1e-3   from (0:inf);
 
     real vin, lpf_r, lpf_n, amps_slope, amps_feedback, ampi_slope, ampi_feedback;
-    real hys_level, ampi_gain_now, width;
+    real hys_level, gain_level, amps_gain_now, ampi_gain_low, ampi_gain_now, width;
 
     analog begin
         vin = V(inp, inn);
@@ -75,16 +79,20 @@ module alarmsense_model(inp, inn, hys, hold_s, hold_i, cmp, sat_s, sat_i, idle, 
         lpf_n = V(lpf_x) + lpf_r * lpf_r * (V(lpf_real) - V(lpf_x) - V(lpf_v) / lpf_q) + lpf_r / lpf_qz * V(lpf_v);
 
         // ---- Amp_S ----
-        // y = limit tanh((x - feedback y) / slope), an implicit node
-        amps_slope    = amps_limit / (amps_gain * (1 + amps_degen));
-        amps_feedback = amps_degen / (amps_gain * (1 + amps_degen));
+        // y = limit tanh((x - feedback y) / slope), an implicit node. GAIN scales the
+        // gain and leaves the limit, as the shorter degeneration string does.
+        gain_level    = min(max(V(gain), 0.0), 1.0);
+        amps_gain_now = amps_gain * (1 + (amps_gain_step - 1) * gain_level);
+        amps_slope    = amps_limit / (amps_gain_now * (1 + amps_degen));
+        amps_feedback = amps_degen / (amps_gain_now * (1 + amps_degen));
         I(amps_core) <+ V(amps_core) - amps_limit * tanh((lpf_n - amps_feedback * V(amps_core)) / amps_slope);
         I(amps_out)  <+ ddt(V(amps_out)) / (`M_TWO_PI * amps_pole) + V(amps_out) - V(amps_core);
 
         // ---- Amp_I, HYS steps its degeneration ----
-        hys_level = min(max(V(hys), 0.0), 1.0);
-        ampi_gain_now = ampi_gain + (ampi_gain_hys - ampi_gain) * hys_level;
-        ampi_slope    = ampi_limit / (ampi_gain * (1 + ampi_degen));
+        hys_level     = min(max(V(hys), 0.0), 1.0);
+        ampi_gain_low = ampi_gain * (1 + (ampi_gain_step - 1) * gain_level);
+        ampi_gain_now = (ampi_gain + (ampi_gain_hys - ampi_gain) * hys_level) * (1 + (ampi_gain_step - 1) * gain_level);
+        ampi_slope    = ampi_limit / (ampi_gain_low * (1 + ampi_degen));
         ampi_feedback = 1 / ampi_gain_now - ampi_slope / ampi_limit;
         I(ampi_core) <+ V(ampi_core) - ampi_limit * tanh((vin - ampi_feedback * V(ampi_core)) / ampi_slope);
         I(ampi_out)  <+ ddt(V(ampi_out)) / (`M_TWO_PI * ampi_pole) + V(ampi_out) - V(ampi_core);

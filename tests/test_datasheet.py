@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import datasheet  # noqa: E402
 
-MAP = "# model run, test case\ncarrier_mv,ci_db,mode_hi\n20,-15,1\n20,-9.5,1\n20,-8.5,0\n20,-3,0\n5,-15,1\n5,-3,0\n"
+MAP = ("# model run, test case\ncarrier_mv,ci_db,gain,mode_hi,kept\n20,-15,0,1,1\n20,-9.5,0,1,1\n20,-8.5,0,0,1\n20,-3,0,0,1\n"
+       "5,-15,0,1,1\n5,-3,0,0,1\n1,-15,1,1,1\n1,-3,1,0,1\n20,-15,1,1,0\n20,-3,1,1,0\n")
 INPUTS = ["signoff/alarmsense.limits.toml", "signoff/alarmsense.toml", "signoff/core.toml", "doc/tester.md",
           "doc/mismatch.md", "doc/corners.md", "doc/signoff/alarmsense/values.csv",
           "doc/signoff/alarmsense/table.md", "doc/signoff/core/values.csv", "doc/signoff/core/table.md",
@@ -56,7 +57,7 @@ def test_missing_decision_map_fails(tree):
 
 
 def test_garbled_decision_map_fails(tree):
-    (tree / "doc/decision_map.csv").write_text(MAP.replace("20,-9.5,1", "20,-9.5,high"))
+    (tree / "doc/decision_map.csv").write_text(MAP.replace("20,-9.5,0,1,1", "20,-9.5,0,high,1"))
     with pytest.raises(datasheet.SheetError, match="does not parse"):
         datasheet.build(tree)
 
@@ -206,3 +207,10 @@ def test_sweep_against_the_sensitivity_row(tree):
     with_sweep_levels(tree, [("tt", "")])
     with pytest.raises(datasheet.SheetError, match="Sensitivity"):
         datasheet.build(tree)
+
+
+def test_decision_map_keeps_each_gain_where_the_logic_holds_it(tree):
+    text = datasheet.build(tree)
+    part = text[text.index("## 8. Decision map"):text.index("## 9. Signals with an envelope")]
+    assert "| low | 20 | -9.5 | -8.5 | yes |" in part and "| high | 1 | -15 | -3 | yes |" in part
+    assert "| high | 20 |" not in part

@@ -179,4 +179,21 @@ def test_transistor_mode_hi_at_home_fails(tmp_path):
 
 def test_fit_without_the_comparator_figures_fails():
     with pytest.raises(MeasureError):
-        model.fit({"scale": [1e6, 2e6]}, {"scale": [1e6, 2e6]}, {}, {}, {})
+        model.fit({"scale": [1e6, 2e6]}, {"scale": [1e6, 2e6]}, {"scale": [1e6, 2e6]}, {}, {}, {})
+
+
+def test_gain_step_known_ratio_at_its_own_frequency():
+    frequency = np.array([1e6, 5e6, 20e6, 50e6])
+    low = np.array([30, 28, 20, 10], dtype=complex)
+    high = np.array([135, 126, 60, 45], dtype=complex)
+    assert model.gain_step(frequency, low, high, 5e6, "Amp_S") == pytest.approx(4.5)
+    assert model.gain_step(frequency, low, high, 20e6, "Amp_I") == pytest.approx(3.0)
+
+
+def test_gain_step_that_falls_or_is_garbled_fails():
+    frequency = np.array([1e6, 5e6, 20e6])
+    low = np.array([30, 28, 20], dtype=complex)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model.gain_step(frequency, np.array([135, 126, 60], dtype=complex), low, 5e6, "Amp_S")
+    with pytest.raises(MeasureError):
+        model.gain_step(frequency, low, np.array([135, np.nan, 60], dtype=complex), 5e6, "Amp_S")

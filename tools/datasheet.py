@@ -184,24 +184,26 @@ def first_line(path, prefix):
 
 
 def decision_map(path):
-    """(run lines, [(carrier_mv, ci_db, mode_hi)]) of the model's decision map."""
+    """(run lines, [(carrier_mv, ci_db, gain, mode_hi, kept)]) of the model's decision map."""
     lines = read_text(path).splitlines()
     runs = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
     if not runs:
         raise SheetError(f"{path}: no '#' line names the run that made it")
     body = [line for line in lines if line.strip() and not line.startswith("#")]
-    if not body or body[0].replace(" ", "") != "carrier_mv,ci_db,mode_hi":
-        raise SheetError(f"{path}: the header is not carrier_mv,ci_db,mode_hi")
+    if not body or body[0].replace(" ", "") != "carrier_mv,ci_db,gain,mode_hi,kept":
+        raise SheetError(f"{path}: the header is not carrier_mv,ci_db,gain,mode_hi,kept")
     points = []
     for number, line in enumerate(body[1:], start=2):
         fields = line.split(",")
         try:
-            carrier, ci, mode = float(fields[0]), float(fields[1]), int(fields[2])
-        except (IndexError, ValueError):
+            if len(fields) != 5:
+                raise ValueError
+            carrier, ci, gain, mode, kept = float(fields[0]), float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4])
+        except ValueError:
             raise SheetError(f"{path}: data line {number} does not parse: {line}") from None
-        if mode not in (0, 1) or not (math.isfinite(carrier) and math.isfinite(ci)):
-            raise SheetError(f"{path}: data line {number}: mode_hi must be 0 or 1")
-        points.append((carrier, ci, mode))
+        if {gain, mode, kept} - {0, 1} or not (math.isfinite(carrier) and math.isfinite(ci)):
+            raise SheetError(f"{path}: data line {number}: gain, mode_hi and kept must be 0 or 1")
+        points.append((carrier, ci, gain, mode, kept))
     if not points:
         raise SheetError(f"{path}: no points")
     return runs, points
@@ -451,12 +453,16 @@ def build(root):
     out += tester_sweep
     out += ["", "## 8. Decision map", "",
             "The decision map is the Verilog-A model's MODE_HI over carrier level and C-I (" + "; ".join(map_runs) +
-            "). For each carrier level the table gives the highest C-I with MODE_HI and the lowest with MODE_LO.", "",
-            "| Carrier (mV) | Highest C-I with MODE_HI (dB) | Lowest C-I with MODE_LO (dB) | One boundary |",
-            "|---|---|---|---|"]
-    for carrier, (high, low, ordered) in map_thresholds(points).items():
-        out.append(f"| {carrier:g} | {'' if high is None else f'{high:g}'} | {'' if low is None else f'{low:g}'} | "
-                   f"{'yes' if ordered else 'no'} |")
+            "). Each point is run in both gains, and the table keeps the carrier levels at which the logic holds",
+            "that gain (low gain: the idle flag clear; high gain: SAT_S clear). For each it gives the highest C-I",
+            "with MODE_HI and the lowest with MODE_LO.", "",
+            "| GAIN | Carrier (mV) | Highest C-I with MODE_HI (dB) | Lowest C-I with MODE_LO (dB) | One boundary |",
+            "|---|---|---|---|---|"]
+    for gain in (0, 1):
+        kept = [(carrier, ci, mode) for carrier, ci, level, mode, held in points if level == gain and held]
+        for carrier, (high, low, ordered) in map_thresholds(kept).items():
+            out.append(f"| {'high' if gain else 'low'} | {carrier:g} | {'' if high is None else f'{high:g}'} | "
+                       f"{'' if low is None else f'{low:g}'} | {'yes' if ordered else 'no'} |")
     out += ["", "![Decision map](decision_map.png)", "",
             "## 9. Signals with an envelope", "",
             "The range for signals with an envelope is stated in RMS terms, because the detectors follow the envelope",

@@ -2,10 +2,12 @@
 # ============================================================================
 # decision_map.py  model decision map over C-I and carrier
 # ============================================================================
-"""Sweeps the fitted model over a grid of C-I and carrier level and writes MODE_HI as a table.
+"""Sweeps the fitted model over a grid of C-I, carrier level and gain and writes MODE_HI as a table.
 
 Each point holds its tones for 16 us from rest with HYS low, so the map is the decision
-from MODE_LO, with the idle and saturation flags included.
+from MODE_LO, with the idle and saturation flags included. The model holds GAIN where it is
+set, so each point also says whether the logic keeps that gain there: low gain goes up when
+the idle flag is set, and high gain comes down when SAT_S is.
 """
 
 import argparse
@@ -21,7 +23,8 @@ from measure import model  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 CI_DB = [-20 + step for step in range(21)]
-CARRIER_MV = [1, 1.5, 2, 3, 4, 5, 7, 10, 14, 20, 28, 40]
+CARRIER_MV = [0.5, 0.7, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 7, 10, 14, 20, 28, 40]
+GAINS = (0, 1)
 
 
 def commit():
@@ -32,10 +35,15 @@ def commit():
 def sweep(parameters, folder):
     model.compile_model(ROOT, folder)
     rows = []
-    for carrier_mv in CARRIER_MV:
-        for ci_db in CI_DB:
-            found = model.model_trial(ROOT, folder, parameters, carrier_mv * 1e-3, ci_db, ci_db)
-            rows.append((carrier_mv, ci_db, int(found["trial_mode_hi"] > 0.5)))
+    for gain in GAINS:
+        for carrier_mv in CARRIER_MV:
+            for ci_db in CI_DB:
+                found = model.model_trial(ROOT, folder, parameters, carrier_mv * 1e-3, ci_db, ci_db, gain)
+                for name in ("trial_idle", "trial_sat_s"):
+                    if name not in found:
+                        raise MeasureError(f"the model trial printed no {name}")
+                leaving = found["trial_sat_s"] if gain else found["trial_idle"]
+                rows.append((carrier_mv, ci_db, gain, int(found["trial_mode_hi"] > 0.5), int(leaving <= 0.5)))
     return rows
 
 
@@ -57,9 +65,10 @@ def main():
 
     lines = [f"# decision map of model/alarmsense.va, written by tools/decision_map.py",
              f"# fit from `{arguments.run}` at corner {fit.get('corner', '?')}, commit {commit()}, schematic with the extracted core",
-             "# mode_hi is the model's MODE_HI after 16 us of both tones from rest with HYS low",
-             "carrier_mv,ci_db,mode_hi"]
-    lines += [f"{carrier_mv:g},{ci_db:g},{mode_hi}" for carrier_mv, ci_db, mode_hi in rows]
+             "# mode_hi is the model's MODE_HI after 16 us of both tones from rest with HYS low and GAIN held at gain;",
+             "# kept is 1 where the logic keeps that gain (low: idle flag clear; high: SAT_S clear)",
+             "carrier_mv,ci_db,gain,mode_hi,kept"]
+    lines += [f"{carrier_mv:g},{ci_db:g},{gain},{mode_hi},{kept}" for carrier_mv, ci_db, gain, mode_hi, kept in rows]
     Path(arguments.csv).write_text("\n".join(lines) + "\n")
     return 0
 

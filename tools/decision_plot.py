@@ -12,16 +12,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+HEADER = "carrier_mv,ci_db,gain,mode_hi,kept"
+
+
 def read(path):
     rows = []
     lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].strip() != "carrier_mv,ci_db,mode_hi":
-        raise ValueError(f"{path}: no header carrier_mv,ci_db,mode_hi")
+    if not lines or lines[0].strip() != HEADER:
+        raise ValueError(f"{path}: no header {HEADER}")
     for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != 3 or fields[2].strip() not in ("0", "1"):
-            raise ValueError(f"{path}: row {number} is not carrier_mv,ci_db,0|1")
-        rows.append((float(fields[0]), float(fields[1]), int(fields[2])))
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != 5 or any(field not in ("0", "1") for field in fields[2:]):
+            raise ValueError(f"{path}: row {number} is not carrier_mv,ci_db,0|1,0|1,0|1")
+        rows.append((float(fields[0]), float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4])))
     if not rows:
         raise ValueError(f"{path}: no rows")
     return rows
@@ -38,16 +41,22 @@ def main():
         print(f"decision_plot: error: {error}", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(5, 3.8), dpi=110)
-    for level, colour, label in ((1, "tab:red", "MODE_HI"), (0, "tab:blue", "MODE_LO")):
-        kept = [row for row in rows if row[2] == level]
-        axes.scatter([row[1] for row in kept], [row[0] for row in kept], s=14, c=colour, marker="s", label=label)
-    axes.set_yscale("log")
-    axes.set_xlabel("C-I (dB)")
-    axes.set_ylabel("carrier (mV peak)")
-    axes.axvline(-9, color="grey", linewidth=0.8, linestyle="--")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=2, fontsize=8)
-    axes.set_title("alarmsense model: MODE_HI from MODE_LO", fontsize=9)
+    # points where the logic leaves that gain are drawn hollow
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8), dpi=110, sharey=True)
+    for gain, axes in zip((0, 1), panels):
+        for level, colour, label in ((1, "tab:red", "MODE_HI"), (0, "tab:blue", "MODE_LO")):
+            for kept, fill in ((1, colour), (0, "none")):
+                points = [row for row in rows if row[2] == gain and row[3] == level and row[4] == kept]
+                axes.scatter([row[1] for row in points], [row[0] for row in points], s=14, marker="s",
+                             facecolors=fill, edgecolors=colour, linewidths=0.6,
+                             label=label if kept else f"{label}, gain left")
+        axes.set_yscale("log")
+        axes.set_xlabel("C-I (dB)")
+        axes.axvline(-9, color="grey", linewidth=0.8, linestyle="--")
+        axes.set_title(f"GAIN {'high' if gain else 'low'}", fontsize=9)
+    panels[0].set_ylabel("carrier (mV peak)")
+    panels[1].legend(loc="upper center", bbox_to_anchor=(-0.05, -0.2), ncol=4, fontsize=7)
+    figure.suptitle("alarmsense model: MODE_HI from MODE_LO", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png)
     return 0
