@@ -10,7 +10,8 @@
 * input pair
 * ============================================================================
 * EN high turns the pair on; DIS high holds its feedback drains low.
-.subckt as_amp_pair INP INN CN CP EN DIS HYS VGP VGN VBN_SW VDDA VSS
+.subckt as_amp_pair INP INN CN CP EN DIS HYS HYSB GAIN VGP VGN VBN_SW VDDA VSS
++ wx=3.75 nx=1
 
 * tail reference, switched at its source
 XMSR   VBPS   VBN_SW SRS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -43,6 +44,31 @@ XRD4   SD3    SD4    VSS  sky130_fd_pr__res_high_po_1p41 l=2.37
 XRD5   SD4    SD5    VSS  sky130_fd_pr__res_high_po_1p41 l=2.37
 XRD6   SD5    SN     VSS  sky130_fd_pr__res_high_po_1p41 l=2.37
 XMHYS  SD2    HYS    SD3    VSS  sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8   pd=40.58 ps=40.58
+
+* high-gain shunt, closed by GAIN across the string; HYS shorts XRH2
+* The followers' own output impedance stays in series with the shortened
+* string, so the shunt is sized with it included.
+XRH1   SP     SH1    VSS  sky130_fd_pr__res_high_po_5p73 l=4.45
+XRH2   SH1    SH2    VSS  sky130_fd_pr__res_high_po_5p73 l=2.0
+XMGS   SH2    GAIN   SH3    VSS  sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8   pd=40.58 ps=40.58
+XRH3   SH3    SN     VSS  sky130_fd_pr__res_high_po_5p73 l=4.45
+XMHYH  SH1    HYS    SH2    VSS  sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8   pd=40.58 ps=40.58
+
+* feedback-gate capacitance in high gain, while HYS is low
+* A follower's output impedance rises with frequency, since XM1 must charge
+* the mirror gates at DP, and on the short string Amp_I loses about 1 dB more
+* at 20 MHz than in low gain. Gate capacitance at DP makes Amp_S's follower
+* loops four times slower than Amp_I's, so its loss at 5 MHz tracks Amp_I's
+* at 20 MHz at every corner. HYS takes Amp_I's away, which raises its HYS step
+* most where XRH2 alone gives least (ff_hot). Q floats while off, so no edge
+* moves charge onto DP; the gate-to-bulk capacitance left costs Amp_S 0.03 dB
+* at 5 MHz in low gain.
+XMXP   QP     DP     QP     VSS  sky130_fd_pr__nfet_01v8 W={wx} L=2 nf={nx} ad={0.29*wx} as={0.29*wx} pd={2*wx+0.58} ps={2*wx+0.58}
+XMXN   QN     DN     QN     VSS  sky130_fd_pr__nfet_01v8 W={wx} L=2 nf={nx} ad={0.29*wx} as={0.29*wx} pd={2*wx+0.58} ps={2*wx+0.58}
+XMQP   QP     GAIN   QR     VSS  sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58  pd=4.58  ps=4.58
+XMQN   QN     GAIN   QS     VSS  sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58  pd=4.58  ps=4.58
+XMRP   QR     HYSB   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58  pd=4.58  ps=4.58
+XMRN   QS     HYSB   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58  pd=4.58  ps=4.58
 
 * output mirrors, four times the feedback device
 * XM2 and XM3 are at L=1 because their ratio sets the gain: at L=0.25 it gave
@@ -82,14 +108,25 @@ XMIN   TSELB  TSEL   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.
 * ----------------------------------------------------------------------------
 * Signal and test pairs
 * ----------------------------------------------------------------------------
-XSIG   INP    INN    CN     CP     TSELB  TSEL   HYSD   VGP    VGN    VBN_SW VDDA VSS as_amp_pair
-XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYSD   VGP    VGN    VBN_SW VDDA VSS as_amp_pair
+* feedback-gate capacitance, Amp_S (nu above 300) against Amp_I
+XSIG   INP    INN    CN     CP     TSELB  TSEL   HYSD   HYSB   GAIND  VGP    VGN    VBN_SW VDDA VSS as_amp_pair
++ wx={nu>300 ? 25 : 2} nx={nu>300 ? 10 : 1}
+XTST   TINP   TINN   CN     CP     TSEL   TSELB  HYSD   HYSB   GAIND  VGP    VGN    VBN_SW VDDA VSS as_amp_pair
++ wx={nu>300 ? 25 : 2} nx={nu>300 ? 10 : 1}
 
 * HYS edge, 200 kOhm and 1 pF
 * A fast edge on the wide HYS switches kicks the degeneration string, and the
 * detector holds the kick: at 5 mV and 85 C each HYS edge flipped CMP again.
 XRHY   HYS    HYSD   VSS  sky130_fd_pr__res_high_po_0p35 l=215
 XCHY   HYSD   VSS           sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMHIP  HYSB   HYSD   VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29  pd=2.58  ps=2.58
+XMHIN  HYSB   HYSD   VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* GAIN edge, the same RC, and its complement for the offset loop
+XRGA   GAIN   GAIND  VSS  sky130_fd_pr__res_high_po_0p35 l=215
+XCGA   GAIND  VSS           sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XMGIP  GAINB  GAIND  VDDA   VDDA sky130_fd_pr__pfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29  pd=2.58  ps=2.58
+XMGIN  GAINB  GAIND  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Output stage
@@ -156,6 +193,12 @@ XROB   OSB    OT     VSS  sky130_fd_pr__res_high_po_0p35 l=150
 * mismatch sets most of the residual offset, hence the long gates
 XMPA   OA     OA     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMPB   OB     OB     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=8  L=4   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* high gain: three more load fingers a side take the copies' share, and with
+* it the integrator's gm, down by four
+XMPC   OA     OA     PGA    VDDA sky130_fd_pr__pfet_01v8 W=24 L=4   nf=3 ad=6.96  as=6.96  pd=48.58 ps=48.58
+XMPD   OB     OB     PGB    VDDA sky130_fd_pr__pfet_01v8 W=24 L=4   nf=3 ad=6.96  as=6.96  pd=48.58 ps=48.58
+XMGA   PGA    GAINB  VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16  pd=8.58  ps=8.58
+XMGB   PGB    GAINB  VDDA   VDDA sky130_fd_pr__pfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16  pd=8.58  ps=8.58
 XMQA   ON     OA     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMQB   OFS    OB     VDDA   VDDA sky130_fd_pr__pfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMNA   ON     ON     VSS    VSS  sky130_fd_pr__nfet_01v8 W=2  L=16  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
