@@ -1,4 +1,4 @@
-amp_ac: Amp_S and Amp_I small-signal gain, bandwidth, HYS step and test path
+amp_ac: Amp_S and Amp_I small-signal gain, bandwidth, gain step, HYS step and test path
 * ============================================================================
 * amp_ac.sp  small-signal gain and bandwidth of both amplifiers
 * ============================================================================
@@ -46,8 +46,6 @@ XPDI  iop ion holdi vbn vdda 0 as_pd
 op
 let vd = v(vdda)
 set supply = "$&vd"
-let ron = 1/@m.xi.xcore.xsig.xmsw.msky130_fd_pr__nfet_01v8[gds]
-set ron_tsel_s = "$&ron"
 
 * base case
 ac dec 40 10k 3g
@@ -74,9 +72,6 @@ set base = ( "$&gs5" "$&gs20" "$&gi5" "$&gi20" "$&bws" "$&bwi" "$&hps" "$&hpi" "
 
 * HYS high
 alter vhys dc = $supply
-op
-let ron = 1/@m.xi.xcore.xsig.xmhys.msky130_fd_pr__nfet_01v8[gds]
-set ron_hys = "$&ron"
 ac dec 40 10k 3g
 let gi = db(v(iop) - v(ion))
 meas ac gih20 find gi at=20e6
@@ -84,22 +79,52 @@ let ok = gih20 gt -100
 set hys = ( "$&gih20" "$&ok" )
 alter vhys dc = 0
 
-* test path
+* GAIN high
+alter vgain dc = $supply
+ac dec 40 10k 3g
+let gs = db(v(sop) - v(son))
+let gi = db(v(iop) - v(ion))
+meas ac ghs5  find gs at=5e6
+meas ac ghi20 find gi at=20e6
+meas ac ghs2  find gs at=2e6
+meas ac ghi2  find gi at=2e6
+let lim_s = ghs2 - 3
+let lim_i = ghi2 - 3
+meas ac fhs when gs=lim_s fall=1 from=2e6
+meas ac fhi when gi=lim_i fall=1 from=2e6
+let ok = (ghs5 gt -100) & (ghi20 gt -100) & (fhs gt 0) & (fhi gt 0)
+let bwhs = fhs/1e6
+let bwhi = fhi/1e6
+set high = ( "$&ghs5" "$&ghi20" "$&bwhs" "$&bwhi" "$&ok" )
+
+* GAIN and HYS high
+alter vhys dc = $supply
+ac dec 40 10k 3g
+let gi = db(v(iop) - v(ion))
+meas ac ghh20 find gi at=20e6
+let ok = ghh20 gt -100
+set hyshigh = ( "$&ghh20" "$&ok" )
+alter vhys dc = 0
+
+* test path, in both gains
 alter vtsel dc = $supply
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 alter @vtn[acphase] = 180
-op
-let ron = 1/@m.xi.xcore.xtst.xmsw.msky130_fd_pr__nfet_01v8[gds]
-set ron_tsel_t = "$&ron"
+ac dec 40 10k 3g
+let gi = db(v(iop) - v(ion))
+meas ac gth20 find gi at=20e6
+let ok = gth20 gt -100
+set testhigh = ( "$&gth20" "$&ok" )
+alter vgain dc = 0
 ac dec 40 10k 3g
 let gi = db(v(iop) - v(ion))
 meas ac git20 find gi at=20e6
 let ok = git20 gt -100
 
-if ( $base[9] gt 0 ) & ( $hys[2] gt 0 ) & ( ok gt 0 )
+if ( $base[9] gt 0 ) & ( $hys[2] gt 0 ) & ( $high[5] gt 0 ) & ( $hyshigh[2] gt 0 ) & ( $testhigh[2] gt 0 ) & ( ok gt 0 )
   let amp_s_gain_db     = $base[1]
   let amp_s_gain_20m_db = $base[2]
   let amp_i_gain_5m_db  = $base[3]
@@ -111,12 +136,17 @@ if ( $base[9] gt 0 ) & ( $hys[2] gt 0 ) & ( ok gt 0 )
   let amp_i_hys_step_db = $hys[1] - $base[4]
   let amp_i_test_gain_db = git20
   let test_path_error_db = git20 - $base[4]
-  let r_hys_ohm  = $ron_hys
-  let r_tsel_ohm = max($ron_tsel_s, $ron_tsel_t)
+  let amp_s_gain_step_db = $high[1] - $base[1]
+  let amp_i_gain_step_db = $high[2] - $base[4]
+  let amp_s_bw_high_mhz  = $high[3]
+  let amp_i_bw_high_mhz  = $high[4]
+  let amp_i_hys_step_high_db  = $hyshigh[1] - $high[2]
+  let test_path_error_high_db = $testhigh[1] - $high[2]
   print amp_s_gain_db amp_i_gain_db amp_s_gain_20m_db amp_i_gain_5m_db
   print amp_i_hys_step_db amp_i_test_gain_db test_path_error_db
   print amp_s_bw_mhz amp_i_bw_mhz amp_s_hp_khz amp_i_hp_khz
-  print r_hys_ohm r_tsel_ohm
+  print amp_s_gain_step_db amp_i_gain_step_db amp_i_hys_step_high_db test_path_error_high_db
+  print amp_s_bw_high_mhz amp_i_bw_high_mhz
 else
   echo "amp_ac: a measurement failed"
 end

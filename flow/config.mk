@@ -16,9 +16,9 @@ KIT_LIB_DIR               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.2
+export HOLD_SLACK_MARGIN  = 0.05
 
 # ---- floorplan and placement -------------------------------------------------
-export DIE_AREA           = 0 0 80 80
-export CORE_AREA          = 10 10 70 70
+export DIE_AREA           = 0 0 100 100
+export CORE_AREA          = 10 10 90 90
 export PLACE_DENSITY      = 0.4

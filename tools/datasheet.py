@@ -469,9 +469,10 @@ def build(root):
             "and a multi-tone signal peaks higher than a single tone of the same RMS. A level below is the peak of a",
             "single tone of equal RMS, whose RMS is that peak over the square root of 2. Carriers of 5 to 10 mV (3.5",
             "to 7.1 mV RMS) with an interferer at C-I = -3 dB and -15 dB are decided at the right level with no",
-            "MODE_HI edge after the first 20 us. The envelope_hold row judges this at tt in CI, and runs of the same",
-            "bench at ss_cold and ff_hot (signoff sim of bench/envelope.sp at commit 943b680, schematic with the",
-            "extracted core) met it as well. At C-I = -6 dB, 3 dB from the threshold, MODE_HI follows the ratio of",
+            "MODE_HI edge after the first 20 us. The envelope_hold row judges this outside CI, at the three corners by",
+            "`make envelope` (signoff/envelope.toml) and at the crossings by `make corners`. Its last runs, signoff sim",
+            "of bench/envelope.sp at tt, ss_cold and ff_hot at commit 943b680 (schematic with the extracted core, before",
+            "the gain switch), met it. At C-I = -6 dB, 3 dB from the threshold, MODE_HI follows the ratio of",
             "the two envelopes, with the edge rate bounded by the release dwell. A 20 mV carrier (14.1 mV RMS) peaks",
             "near 38 mV with these tones, past the top of the tone range, so its case is recorded and not judged.", "",
             "<!-- multi-tone results: written from doc/envelope.md by tools/datasheet.py -->"]

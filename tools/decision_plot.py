@@ -55,9 +55,10 @@ def main():
         axes.axvline(-9, color="grey", linewidth=0.8, linestyle="--")
         axes.set_title(f"GAIN {'high' if gain else 'low'}", fontsize=9)
     panels[0].set_ylabel("carrier (mV peak)")
-    panels[1].legend(loc="upper center", bbox_to_anchor=(-0.05, -0.2), ncol=4, fontsize=7)
+    handles, labels = panels[1].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7)
     figure.suptitle("alarmsense model: MODE_HI from MODE_LO", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.08, 1, 0.96))
     figure.savefig(arguments.png)
     return 0
 

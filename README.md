@@ -183,8 +183,8 @@ both carriers: exit 0, every decision right, in 376 s of wall time and 10.5 CPU 
 | `make core` | draws as_core (layout/core.tcl in Magic), extracts it, runs signoff/core.toml and the offset and threshold benches on the extracted core |
 | `make corners` | every sign-off bench but sensitivity and power at the three corners and five crossings (signoff/crossings.toml), into doc/corners.md |
 | `make mismatch SEED=7` | fixed-seed mismatch samples of the whole channel and of every other row at tt, into doc/mismatch.md; `SETS="..."` runs some sets alone |
-| `make envelope` | the multi-tone bench at tt near the threshold (5, 8 and 10 mV at -6 and -12 dB, 8 and 20 mV at -3 dB), MODE_HI edges in 100 us each, into doc/envelope.md |
-| `make model` | fits model/alarmsense.va from block runs of the channel at tt, bisects the threshold on the model and on the transistors to 1/32 dB, and writes the decision map doc/decision_map.csv and .png |
+| `make envelope` | the envelope_hold row at tt, ss_cold and ff_hot (signoff/envelope.toml, tables into doc/signoff/envelope/), then the multi-tone bench at tt near the threshold (5, 8 and 10 mV at -6 and -12 dB, 8 and 20 mV at -3 dB), MODE_HI edges in 100 us each, into doc/envelope.md |
+| `make model` | fits model/alarmsense.va from block runs of the channel at tt (each amplifier's gain step included), bisects the threshold on the model and on the transistors to 1/32 dB, and writes the decision map of both gains over 0.5 to 40 mV, doc/decision_map.csv and .png |
 | `make tester STEP=all` | the production test sequence on transistors with TM high (STEP is tm, lo, hi, sweep or all; `CORNERS=tt,ss_cold,ff_hot`), into doc/tester.md |
 | `make logic`, `make flow` | the logic's Icarus testbench and its OpenROAD flow, as sign-off runs them |
 | `make datasheet` | doc/datasheet.md from the committed tables |

@@ -288,22 +288,31 @@ The carrier sweep, each level released from MODE_HI set by a 20 MHz tone, gave t
 
 ## 8. Decision map
 
-The decision map is the Verilog-A model's MODE_HI over carrier level and C-I (decision map of model/alarmsense.va, written by tools/decision_map.py; fit from `signoff sim signoff/alarmsense.toml model --corner tt` at corner tt, commit a062f6d, schematic with the extracted core; mode_hi is the model's MODE_HI after 16 us of both tones from rest with HYS low). For each carrier level the table gives the highest C-I with MODE_HI and the lowest with MODE_LO.
+The decision map is the Verilog-A model's MODE_HI over carrier level and C-I (decision map of model/alarmsense.va, written by tools/decision_map.py; fit from `signoff sim signoff/alarmsense.toml model --corner tt` in the clean-clone CI run of dd6e31c, with each amplifier's gain step from `signoff sim signoff/alarmsense.toml amp_ac --corner tt` (13.00 and 12.98 dB) on the commit that adds the gain_step rows; map run at commit fbe523c, schematic with the extracted core; mode_hi is the model's MODE_HI after 16 us of both tones from rest with HYS low and GAIN held at gain;; kept is 1 where the logic keeps that gain (low: idle flag clear; high: SAT_S clear)). Each point is run in both gains, and the table keeps the carrier levels at which the logic holds
+that gain (low gain: the idle flag clear; high gain: SAT_S clear). For each it gives the highest C-I
+with MODE_HI and the lowest with MODE_LO.
 
-| Carrier (mV) | Highest C-I with MODE_HI (dB) | Lowest C-I with MODE_LO (dB) | One boundary |
-|---|---|---|---|
-| 1 | 0 |  | yes |
-| 1.5 | 0 |  | yes |
-| 2 | 0 |  | yes |
-| 3 | 0 |  | yes |
-| 4 | -10 | -9 | yes |
-| 5 | -10 | -9 | yes |
-| 7 | -10 | -9 | yes |
-| 10 | -10 | -9 | yes |
-| 14 | -9 | -8 | yes |
-| 20 | -9 | -8 | yes |
-| 28 | -9 | -8 | yes |
-| 40 | 0 |  | yes |
+| GAIN | Carrier (mV) | Highest C-I with MODE_HI (dB) | Lowest C-I with MODE_LO (dB) | One boundary |
+|---|---|---|---|---|
+| low | 4 | -9 | -8 | yes |
+| low | 5 | -9 | -8 | yes |
+| low | 7 | -9 | -8 | yes |
+| low | 10 | -9 | -8 | yes |
+| low | 14 | -9 | -8 | yes |
+| low | 20 | -9 | -8 | yes |
+| low | 28 | -9 | -8 | yes |
+| low | 40 | 0 |  | yes |
+| high | 0.5 | 0 |  | yes |
+| high | 0.7 | 0 |  | yes |
+| high | 1 | -9 | -8 | yes |
+| high | 1.25 | -9 | -8 | yes |
+| high | 1.5 | -9 | -8 | yes |
+| high | 2 | -9 | -8 | yes |
+| high | 2.5 | -9 | -8 | yes |
+| high | 3 | -9 | -8 | yes |
+| high | 4 | -9 | -8 | yes |
+| high | 5 | -9 | -8 | yes |
+| high | 7 | -9 | -8 | yes |
 
 ![Decision map](decision_map.png)
 
@@ -313,9 +322,10 @@ The range for signals with an envelope is stated in RMS terms, because the detec
 and a multi-tone signal peaks higher than a single tone of the same RMS. A level below is the peak of a
 single tone of equal RMS, whose RMS is that peak over the square root of 2. Carriers of 5 to 10 mV (3.5
 to 7.1 mV RMS) with an interferer at C-I = -3 dB and -15 dB are decided at the right level with no
-MODE_HI edge after the first 20 us. The envelope_hold row judges this at tt in CI, and runs of the same
-bench at ss_cold and ff_hot (signoff sim of bench/envelope.sp at commit 943b680, schematic with the
-extracted core) met it as well. At C-I = -6 dB, 3 dB from the threshold, MODE_HI follows the ratio of
+MODE_HI edge after the first 20 us. The envelope_hold row judges this outside CI, at the three corners by
+`make envelope` (signoff/envelope.toml) and at the crossings by `make corners`. Its last runs, signoff sim
+of bench/envelope.sp at tt, ss_cold and ff_hot at commit 943b680 (schematic with the extracted core, before
+the gain switch), met it. At C-I = -6 dB, 3 dB from the threshold, MODE_HI follows the ratio of
 the two envelopes, with the edge rate bounded by the release dwell. A 20 mV carrier (14.1 mV RMS) peaks
 near 38 mV with these tones, past the top of the tone range, so its case is recorded and not judged.
 
