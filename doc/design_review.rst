@@ -484,3 +484,73 @@ reading's findings. The runs that cover them use the project's own 16-tone stimu
        none.
      - idle row (bench/idle.sp, measure/idle.py) at every corner; its tests in
        tests/test_measure.py.
+
+6. Sixth round: the gain switch
+===============================
+
+The plan for the gain switch (both amplifiers stepped by the same 12 to 14 dB from the logic's
+gain state) was read before design, and G2 to G5 and D4 are that reading's findings, with D2
+from the reading of the drawn pair. E4 of the fifth round also belongs here. The table says
+what the channel holds now and which runs cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - The tester starts with its inputs idle, so the channel enters high gain before the first
+       tone, and at 10 mV SAT_S brings it down inside the judged window.
+     - serious
+     - Retime each tester level for a down switch, its settle window and the release dwell,
+       record TEST_OUT[3] (the gain) in each judged window, and add a high-gain step.
+     - Not covered yet: the tester sequence is unchanged (signoff/pending, tester_gain).
+       TEST_OUT[3] carries the gain while TM is high (rtl/as_logic.sv, logic testbench).
+   * - G3
+     - The gain switch's rows add about 45 CPU minutes to CI.
+     - serious
+     - Only what fits goes into CI; the rest to make targets with recorded results.
+     - The amplifier rows (gain_step_s, gain_step_i, hys_step_high) run in CI in seconds. The
+       envelope_hold bench left CI for make envelope. The whole-channel rows are not yet in
+       CI (signoff/pending). CI time and CPU in the README.
+   * - G4
+     - The followers' own output impedance is a quarter of a shortened string, so a step sized
+       without it falls under 12 dB at ff_hot.
+     - serious
+     - The high-gain shunt across each degeneration string is sized with that impedance
+       included; HYS steps a part of the shunt, near 1.37 dB.
+     - gain_step_s and gain_step_i at every corner (13.00 / 12.98 dB at tt, 13.78 / 13.75 dB
+       at ss_cold, 12.10 / 12.09 dB at ff_hot, signoff sim of amp_ac on 1d17e35) and
+       hys_step_high (1.34 to 1.42 dB).
+   * - G5
+     - Near the floor the followers average the noise's mean square, so a peak referral of the
+       noise overstates the held-level shift.
+     - minor
+     - Refer the .noise output through the detector's own law, and check with a seeded
+       transient.
+     - Not covered yet (signoff/pending, noise_shift).
+   * - D4
+     - The offset loop's gain runs through the amplifier's, so a 12 to 14 dB step would move its
+       crossover from 31 kHz toward the input coupling's pole.
+     - serious
+     - GAIN switches three more load fingers in each sense branch of the loop's
+       transconductor, which takes the copies' share, and with it the integrator's gm, down by
+       four. No switch sits at XRGP and XRGN.
+     - Built in as_amp. The stability row still probes low gain only (signoff/pending,
+       stability_high_gain).
+   * - D2
+     - amp_ac read the TSEL and HYS switch resistances as device parameters, which an
+       extracted netlist renames.
+     - serious
+     - The reads are gone from amp_ac, which prints gains alone.
+     - amp_ac rows at every corner. startup.sp still reads as_satdet's loop currents as
+       device parameters, which stays until as_satdet is drawn.
+   * - E4
+     - The gain_switching sequence makes three gain changes, not two.
+     - minor
+     - Three are expected.
+     - Not covered yet (signoff/pending, gain_switching).

@@ -147,7 +147,7 @@ def envelope(path):
     return body
 
 
-LOGIC_PARAMETERS = ("DEBOUNCE", "HOLDOFF", "IDLE_DWELL", "RELEASE", "SAT_WINDOW", "SAT_COUNT")
+LOGIC_PARAMETERS = ("DEBOUNCE", "HOLDOFF", "IDLE_DWELL", "RELEASE", "SAT_WINDOW", "SAT_COUNT", "GAIN_UP", "GAIN_SETTLE")
 SYNC_CLOCKS = 2
 CLOCK_US = 0.1
 
@@ -358,7 +358,20 @@ def build(root):
            "MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier",
            "reaches Amp_S (the idle flag), while Q_HI is high, and during reset and the hold-off after it. With no",
            "carrier MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and",
-           "TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.", "",
+           "TEST_INN, and TEST_OUT carries the gain state and the synchronised SAT_I, SAT_S and CMP.", "",
+           "A gain switch extends the range downwards. GAIN raises the gain of both amplifiers, and of their test",
+           "pairs, by the same step of 12 to 14 dB, so their ratio and the threshold in C-I are unchanged. The logic",
+           "keeps the gain state by the rules below, with a settle window after each change in which MODE_HI is",
+           "held high, DEC keeps its value and neither flag can change the gain.", "",
+           "| Event | Condition | Action |", "|---|---|---|",
+           "| reset | RST_N low | low gain |",
+           f"| up | low gain, after the hold-off, the idle flag set for {logic['GAIN_UP']} samples in a row | "
+           "high gain, settle window |",
+           "| down | high gain, SAT_S sampled high | low gain, settle window |",
+           f"| settle window | {logic['GAIN_SETTLE']} samples ({logic['GAIN_SETTLE'] * CLOCK_US:g} us) after each change | "
+           "MODE_HI high, DEC held, no gain change |", "",
+           "In high gain SAT_I still forces MODE_HI, and the idle flag still holds it below the high-gain floor.",
+           "The whole-channel rows of the gain switch are not yet judged (section 12).", "",
            f"MODE_HI rises as soon as any cause is set and falls only after every cause has been clear for "
            f"{logic['RELEASE']}",
            f"samples ({logic['RELEASE'] * CLOCK_US:g} us). This release dwell bounds the rate of mode changes on "
@@ -392,7 +405,7 @@ def build(root):
            "| TM | input | test mode | 0 to VDDD |",
            "| Q_HI | input | Q-path decision, ORed into MODE_HI | 0 to VDDD |",
            "| MODE_HI | output | high selects the mixer's high-linearity mode | 0 to VDDD |",
-           "| TEST_OUT[2:0] | output | SAT_I, SAT_S and CMP while TM is high, else 0 | 0 to VDDD |",
+           "| TEST_OUT[3:0] | output | the gain state, SAT_I, SAT_S and CMP while TM is high, else 0 | 0 to VDDD |",
            "| VDDA, VDDD | supply | analog and logic supplies | 1.62 to 1.98 V |",
            "| VSS | supply | ground and substrate | 0 V |", "",
            "## 3. Operating conditions", "",
@@ -496,7 +509,11 @@ def build(root):
             "(sections 5 and 7).",
             f"- After each TM edge MODE_HI pulses high for up to {max(tester_waits):.2f} us, and the tester must wait "
             "before judging (section 7).",
-            "- Power is given at tt alone."]
+            "- Power is given at tt alone.",
+            "- The gain switch is built in the amplifiers and the logic, and its amplifier rows are judged, but its",
+            "whole-channel rows (the gain sequence, the threshold at 2 mV, the sensitivity in high gain), the",
+            "stability of the offset loop in high gain, the noise estimate at the floor and the tester's high-gain",
+            "step are not yet run. The range down to 1 mV is so far a result of the model alone (section 8)."]
     for line in mismatch_rows[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         met = cells[-1].split(" of ") if len(cells) == 9 else []

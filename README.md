@@ -23,7 +23,7 @@ so that carriers and interferers with an envelope (OFDM) do not make the mode ch
                                                                     └─ PD_I ─┘
  as_bias     start-up, constant-gm current (ladder), Vgs/R current (amplifiers, bleeds, comparators), VBIN, VPDB
  as_satdet   replica followers set VSAT and VMIN; comparators give SAT_S, SAT_I and IDLE
- as_logic    synchronisers, debounce, SAT and idle flags, MODE_HI, HYS, TSEL, TEST_OUT
+ as_logic    synchronisers, debounce, SAT and idle flags, gain state (GAIN to both amplifiers), MODE_HI, HYS, TSEL, TEST_OUT
 ```
 
 ## 1. Pins
@@ -40,7 +40,7 @@ voltage.
 | TM | input | test mode |
 | Q_HI | input | Q-path decision, ORed into MODE_HI |
 | MODE_HI | output | high selects the mixer's high-linearity mode |
-| TEST_OUT[2:0] | output | SAT_I, SAT_S and CMP, synchronised, while TM is high; else 0 |
+| TEST_OUT[3:0] | output | the gain state, and SAT_I, SAT_S and CMP synchronised, while TM is high; else 0 |
 | VDDA, VDDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 

@@ -16,7 +16,22 @@ coupling's 190 kHz, so mismatch cannot push an output to the edge of its range.
 MODE_HI is also forced high while either amplifier saturates (SAT_S, SAT_I), while no usable carrier
 reaches Amp_S (the idle flag), while Q_HI is high, and during reset and the hold-off after it. With no
 carrier MODE_HI is therefore high, the safe state. In test mode (TM high) both paths take TEST_INP and
-TEST_INN, and TEST_OUT carries the synchronised SAT_I, SAT_S and CMP.
+TEST_INN, and TEST_OUT carries the gain state and the synchronised SAT_I, SAT_S and CMP.
+
+A gain switch extends the range downwards. GAIN raises the gain of both amplifiers, and of their test
+pairs, by the same step of 12 to 14 dB, so their ratio and the threshold in C-I are unchanged. The logic
+keeps the gain state by the rules below, with a settle window after each change in which MODE_HI is
+held high, DEC keeps its value and neither flag can change the gain.
+
+| Event | Condition | Action |
+|---|---|---|
+| reset | RST_N low | low gain |
+| up | low gain, after the hold-off, the idle flag set for 32 samples in a row | high gain, settle window |
+| down | high gain, SAT_S sampled high | low gain, settle window |
+| settle window | 64 samples (6.4 us) after each change | MODE_HI high, DEC held, no gain change |
+
+In high gain SAT_I still forces MODE_HI, and the idle flag still holds it below the high-gain floor.
+The whole-channel rows of the gain switch are not yet judged (section 12).
 
 MODE_HI rises as soon as any cause is set and falls only after every cause has been clear for 64
 samples (6.4 us). This release dwell bounds the rate of mode changes on signals with an envelope,
@@ -52,7 +67,7 @@ The macro has the pins below. Amplitudes are peak differential, of the source's 
 | TM | input | test mode | 0 to VDDD |
 | Q_HI | input | Q-path decision, ORed into MODE_HI | 0 to VDDD |
 | MODE_HI | output | high selects the mixer's high-linearity mode | 0 to VDDD |
-| TEST_OUT[2:0] | output | SAT_I, SAT_S and CMP while TM is high, else 0 | 0 to VDDD |
+| TEST_OUT[3:0] | output | the gain state, SAT_I, SAT_S and CMP while TM is high, else 0 | 0 to VDDD |
 | VDDA, VDDD | supply | analog and logic supplies | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate | 0 V |
 
@@ -382,3 +397,7 @@ The limits below are known and are not met or not built.
 - The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its sensitivity reads 0.67 to 0.87 mV above the sensitivity row at the same corner (sections 5 and 7).
 - After each TM edge MODE_HI pulses high for up to 12.85 us, and the tester must wait before judging (section 7).
 - Power is given at tt alone.
+- The gain switch is built in the amplifiers and the logic, and its amplifier rows are judged, but its
+whole-channel rows (the gain sequence, the threshold at 2 mV, the sensitivity in high gain), the
+stability of the offset loop in high gain, the noise estimate at the floor and the tester's high-gain
+step are not yet run. The range down to 1 mV is so far a result of the model alone (section 8).
