@@ -46,6 +46,16 @@ voltage.
 
 ## 2. Results
 
+A clean-clone `.ci/run` of commit 1d17e35 (the gain switch in as_amp and as_logic, 2026-12-23)
+passed the channel's spec check, 30 of 30 items, in 5072 s. Its faults and the core's sign-off
+were still running when this text was written, so the run's verdict, wall time and CPU time are
+not recorded here. From its spec check (schematic with the extracted core): threshold -8.906 /
+-8.531 / -9.281 dB at tt / ss_cold / ff_hot, settling 9.151 / 9.551 / 8.751 us, sensitivity
+0.750 / 0.631 / 0.931 mV, gain_step_s 13.00 / 13.78 / 12.10 dB, gain_step_i 12.98 / 13.75 /
+12.09 dB, hys_step_high 1.390 / 1.419 / 1.336 dB, stability 54.6 / 56.2 / 55.2 deg, power
+1.708 mW, model agreement 0.219 dB, flow slack 0.050 ns. The table below is from the earlier run.
+
+
 The figures below come from one run of `.ci/run` on a clean clone of commit dd6e31c
 (`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-23), which
 holds the dwells of as_logic and the envelope bench. It exited 0 with SIGNOFF PASS for the
