@@ -15,7 +15,11 @@
 //   FLOOR_MV      the idle flag's carrier floor of 3.3 mV, times GAIN_S (note on MODE_HI
 //                 oscillating with no input)
 //   BLEED_MV_US   puts a -15 to -3 dB release near 3 us, as the settling row's 2.75 us
+//   GAIN_STEP_DB  both amplifiers' step while GAIN is high, the middle of the gain_step
+//                 row's 12 to 14 dB (alarmsense architecture, section 10, Gain switch)
 // Neither amplifier limits in this model; saturation is judged on the held levels alone.
+// GAIN scales both targets at once, and the held levels follow as they do any step, so
+// the floor and VSAT fall by GAIN_STEP_DB in carrier terms.
 module logic_channel #(
     parameter real GAIN_S       = 12.5,
     parameter real K_CARRIER    = 0.93,
@@ -28,11 +32,13 @@ module logic_channel #(
     parameter real IDLE_HYS_MV  = 1.0,
     parameter real RISE_NS      = 100.0,
     parameter real BLEED_MV_US  = 100.0,
-    parameter real STEP_NS      = 10.0
+    parameter real STEP_NS      = 10.0,
+    parameter real GAIN_STEP_DB = 13.0
 ) (
     input  real  carrier_mv,
     input  real  ci_db,
     input  logic hys,
+    input  logic gain,
     output logic cmp,
     output logic sat_s,
     output logic sat_i,
@@ -44,7 +50,7 @@ module logic_channel #(
     // I-path gain that puts the rising threshold at THRESHOLD_DB
     localparam real GAIN_I = GAIN_S / (10.0 ** (-THRESHOLD_DB / 20.0) + K_CARRIER);
 
-    real interferer_mv, target_s, target_i, rise;
+    real interferer_mv, target_s, target_i, step, rise;
 
     function automatic real follow(input real level, input real target);
         if (target > level)
@@ -68,8 +74,9 @@ module logic_channel #(
     // Steps sit 3 ns after a multiple of STEP_NS, so no output moves on a clock edge.
     initial #3.0 forever begin
         interferer_mv = carrier_mv * 10.0 ** (-ci_db / 20.0);
-        target_s      = GAIN_S * carrier_mv;
-        target_i      = GAIN_I * (hys === 1'b1 ? 10.0 ** (HYS_STEP_DB / 20.0) : 1.0)
+        step          = gain === 1'b1 ? 10.0 ** (GAIN_STEP_DB / 20.0) : 1.0;
+        target_s      = step * GAIN_S * carrier_mv;
+        target_i      = step * GAIN_I * (hys === 1'b1 ? 10.0 ** (HYS_STEP_DB / 20.0) : 1.0)
                         * (interferer_mv + K_CARRIER * carrier_mv);
         hold_s        = follow(hold_s, target_s);
         hold_i        = follow(hold_i, target_i);

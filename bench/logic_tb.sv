@@ -10,11 +10,14 @@ module logic_tb #(
     parameter int SAT_COUNT  = 1
 );
 
-    localparam int  HOLDOFF    = 128;
-    localparam int  DEBOUNCE   = 4;
-    localparam real PERIOD     = 100.0;
-    localparam real RELEASE_US = RELEASE * PERIOD / 1000.0;
-    localparam real DWELL_US   = IDLE_DWELL * PERIOD / 1000.0;
+    localparam int  HOLDOFF     = 128;
+    localparam int  DEBOUNCE    = 4;
+    localparam int  GAIN_UP     = 32;
+    localparam int  GAIN_SETTLE = 64;
+    localparam real PERIOD      = 100.0;
+    localparam real RELEASE_US  = RELEASE * PERIOD / 1000.0;
+    localparam real DWELL_US    = IDLE_DWELL * PERIOD / 1000.0;
+    localparam real SETTLE_US   = GAIN_SETTLE * PERIOD / 1000.0;
 
     // clocks a direct-drive pin is held high, enough for every flag to set
     localparam int  HOLD       = IDLE_DWELL + SAT_WINDOW + SAT_COUNT + 8;
@@ -51,14 +54,15 @@ module logic_tb #(
 
     as_logic #(
         .DEBOUNCE(DEBOUNCE), .HOLDOFF(HOLDOFF), .IDLE_DWELL(IDLE_DWELL),
-        .RELEASE(RELEASE), .SAT_WINDOW(SAT_WINDOW), .SAT_COUNT(SAT_COUNT)
+        .RELEASE(RELEASE), .SAT_WINDOW(SAT_WINDOW), .SAT_COUNT(SAT_COUNT),
+        .GAIN_UP(GAIN_UP), .GAIN_SETTLE(GAIN_SETTLE)
     ) dut (
         .clk, .rst_n, .cmp, .sat_s, .sat_i, .idle, .q_hi, .tm,
         .mode_hi, .hys, .tsel, .gain, .test_out
     );
 
     logic_channel channel (
-        .carrier_mv, .ci_db, .hys,
+        .carrier_mv, .ci_db, .hys, .gain,
         .cmp(model_cmp), .sat_s(model_sat_s), .sat_i(model_sat_i), .idle(model_idle),
         .hold_s, .hold_i
     );
@@ -70,7 +74,11 @@ module logic_tb #(
     // high samples in a row, a SAT flag on a high sample once SAT_COUNT of the last
     // SAT_WINDOW samples were high, both flags cleared by DEBOUNCE low samples in a row,
     // MODE_HI released once every cause has been clear for RELEASE samples, and
-    // registered outputs.
+    // registered outputs. The gain rises once the idle flag has been set for GAIN_UP
+    // samples in a row after the hold-off and falls on one SAT_S sample. Each change opens
+    // a settle window of GAIN_SETTLE samples, which holds DEC, counts as a cause of
+    // MODE_HI from the change on, and ignores both flags for the gain. GAIN comes
+    // straight from its state, TEST_OUT[3] carries it a clock later.
     typedef struct packed {
         logic idle, tm, q_hi, sat_i, sat_s, cmp;
     } pins_t;
@@ -87,7 +95,9 @@ module logic_tb #(
     int         clear_run;
     logic       dec_ref, idle_ref;
     logic [1:0] sat_ref;
-    logic       exp_mode_hi = 1'b1, exp_hys = 1'b0, exp_tsel = 1'b0;
+    logic       gain_ref;
+    int         up_run, settle_left;
+    logic       exp_mode_hi = 1'b1, exp_hys = 1'b0, exp_tsel = 1'b0, exp_gain = 1'b0;
     logic [3:0] exp_test_out = 4'b0000;
 
     task automatic reference_reset();
@@ -106,9 +116,13 @@ module logic_tb #(
         dec_ref        = 1'b0;
         idle_ref       = 1'b0;
         sat_ref        = 2'b00;
+        gain_ref       = 1'b0;
+        up_run         = 0;
+        settle_left    = 0;
         exp_mode_hi    = 1'b1;
         exp_hys        = 1'b0;
         exp_tsel       = 1'b0;
+        exp_gain       = 1'b0;
         exp_test_out   = 4'b0000;
     endtask
 
@@ -119,7 +133,7 @@ module logic_tb #(
     always @(posedge clk) begin
         pins_t      now, used, entry;
         logic [1:0] sat_entry;
-        logic       ready_before, decided_before, cause, all_equal, high;
+        logic       ready_before, decided_before, settling_before, change, cause, all_equal, high;
         int         high_count;
 
         now = {idle, tm, q_hi, sat_i, sat_s, cmp};
@@ -134,20 +148,40 @@ module logic_tb #(
             used = (pin_queue.size() > 2) ? pin_queue[2] : '0;
             if (pin_queue.size() > 3) void'(pin_queue.pop_back());
 
-            ready_before   = (edge_count - 1) >= HOLDOFF;
-            decided_before = (edge_count - 1) >= HOLDOFF + DEBOUNCE;
+            ready_before    = (edge_count - 1) >= HOLDOFF;
+            decided_before  = (edge_count - 1) >= HOLDOFF + DEBOUNCE;
+            settling_before = settle_left > 0;
+
+            // gain change on this edge, from the flags before it
+            if (!gain_ref && !settling_before && ready_before && idle_ref)
+                up_run++;
+            else
+                up_run = 0;
+            change = up_run == GAIN_UP || (gain_ref && !settling_before && used.sat_s);
 
             // outputs from the state before this edge
-            cause        = !decided_before | dec_ref | idle_ref | (|sat_ref) | used.q_hi;
+            cause        = !decided_before | change | settling_before | dec_ref | idle_ref
+                           | (|sat_ref) | used.q_hi;
             exp_mode_hi  = cause || clear_run < RELEASE;
             exp_hys      = dec_ref | idle_ref;
             exp_tsel     = used.tm;
-            exp_test_out = used.tm ? {1'b0, used.sat_i, used.sat_s, used.cmp} : 4'b0000;
+            exp_test_out = used.tm ? {gain_ref, used.sat_i, used.sat_s, used.cmp} : 4'b0000;
             clear_run    = cause ? 0 : clear_run + 1;
 
-            // debounce window over this and the last DEBOUNCE - 1 edges
+            // gain and settle window
+            if (change) begin
+                gain_ref    = !gain_ref;
+                settle_left = GAIN_SETTLE;
+                up_run      = 0;
+            end else if (settling_before) begin
+                settle_left--;
+            end
+            exp_gain = gain_ref;
+
+            // debounce window over this and the last DEBOUNCE - 1 edges; DEC holds in a
+            // settle window
             used_queue.push_front(used);
-            window_ok.push_front(ready_before && !idle_ref);
+            window_ok.push_front(ready_before && !idle_ref && !settling_before);
             if (used_queue.size() > DEBOUNCE) begin
                 void'(used_queue.pop_back());
                 void'(window_ok.pop_back());
@@ -159,7 +193,7 @@ module logic_tb #(
                 all_equal &= window_ok[k] && (entry.cmp == used.cmp);
             end
 
-            if (idle_ref)
+            if (idle_ref && !settling_before)
                 dec_ref = 1'b1;
             else if (all_equal && used.cmp != dec_ref)
                 dec_ref = used.cmp;
@@ -212,24 +246,26 @@ module logic_tb #(
     always @(negedge clk) if (armed) begin
         unknown_checks++;
         // An x or z on any bit makes the reduction x.
-        if ((^{mode_hi, hys, tsel, test_out}) === 1'bx) begin
+        if ((^{mode_hi, hys, tsel, gain, test_out}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("UNKNOWN %t: mode_hi %b hys %b tsel %b test_out %b",
-                         $realtime, mode_hi, hys, tsel, test_out);
+                $display("UNKNOWN %t: mode_hi %b hys %b tsel %b gain %b test_out %b",
+                         $realtime, mode_hi, hys, tsel, gain, test_out);
         end
         checks++;
-        if ({mode_hi, hys, tsel, test_out} !== {exp_mode_hi, exp_hys, exp_tsel, exp_test_out})
-            fail($sformatf("mode_hi %b hys %b tsel %b test_out %b, expected %b %b %b %b",
-                           mode_hi, hys, tsel, test_out,
-                           exp_mode_hi, exp_hys, exp_tsel, exp_test_out));
+        if ({mode_hi, hys, tsel, gain, test_out}
+            !== {exp_mode_hi, exp_hys, exp_tsel, exp_gain, exp_test_out})
+            fail($sformatf("mode_hi %b hys %b tsel %b gain %b test_out %b, expected %b %b %b %b %b",
+                           mode_hi, hys, tsel, gain, test_out,
+                           exp_mode_hi, exp_hys, exp_tsel, exp_gain, exp_test_out));
     end
 
-    // ---- MODE_HI and HYS edges ---------------------------------------------------
+    // ---- MODE_HI, HYS and GAIN edges ---------------------------------------------
     // Each edge is stamped with the count of the rising clock edge it followed.
     int clock_edges;
     int mode_edges, mode_rise_at, mode_fall_at;
     int hys_edges, hys_rise_at, hys_fall_at;
+    int gain_edges, gain_rise_at, gain_fall_at;
     int model_idle_rises;
 
     always @(posedge clk) clock_edges++;
@@ -244,6 +280,12 @@ module logic_tb #(
         hys_edges++;
         if (hys) hys_rise_at = clock_edges;
         else     hys_fall_at = clock_edges;
+    end
+
+    always @(gain) if (armed && rst_n) begin
+        if (gain) gain_rise_at = clock_edges;
+        else      gain_fall_at = clock_edges;
+        gain_edges++;
     end
 
     always @(posedge model_idle) model_idle_rises++;
@@ -271,6 +313,22 @@ module logic_tb #(
             default:                       return 3;
         endcase
     endfunction
+
+    // GAIN falls on the edge that takes the first SAT_S sample after the synchroniser, and
+    // MODE_HI rises on the same edge. With no other cause MODE_HI stays high for the change's
+    // own edge, the settle window and the release dwell. DEC moves again one debounce after
+    // the window, and HYS a clock later.
+    localparam int DOWN_LATENCY = 3;
+    localparam int SETTLE_HIGH  = 1 + GAIN_SETTLE + RELEASE;
+    localparam int SETTLE_HYS   = GAIN_SETTLE + DEBOUNCE + 1;
+
+    // Samples of a high IDLE run that keep the idle flag set for a count of samples, and the
+    // clock of the GAIN rise counted from the start of a run long enough.
+    function automatic int idle_samples(input int flag_samples);
+        return flag_samples + IDLE_DWELL - DEBOUNCE;
+    endfunction
+
+    localparam int UP_LATENCY = 2 + IDLE_DWELL + GAIN_UP;
 
     function automatic string pin_name(input int pin);
         case (pin)
@@ -311,6 +369,39 @@ module logic_tb #(
             fail($sformatf("%s: MODE_HI %b after %.2f us, sooner than %.2f us", what, value, taken, least_us));
         else
             $display("%s: MODE_HI %b after %.2f us", what, value, taken);
+    endtask
+
+    // The same for GAIN.
+    task automatic expect_gain_within(input logic value, input real least_us, input real most_us,
+                                      input string what);
+        realtime start, taken;
+        start = $realtime;
+        fork
+            wait (gain === value);
+            #(most_us * 1000.0 + 1.0);
+        join_any
+        disable fork;
+        taken = ($realtime - start) / 1000.0;
+        checks++;
+        if (gain !== value)
+            fail($sformatf("%s: GAIN not %b within %.2f us", what, value, most_us));
+        else if (taken < least_us)
+            fail($sformatf("%s: GAIN %b after %.2f us, sooner than %.2f us", what, value, taken, least_us));
+        else
+            $display("%s: GAIN %b after %.2f us", what, value, taken);
+    endtask
+
+    // Waits at most a count of clocks for a GAIN edge after the count of edges given.
+    task automatic wait_gain_edge(input int edges_before, input int clocks, input string what);
+        int start;
+        start = clock_edges;
+        fork
+            wait (gain_edges != edges_before);
+            wait (clock_edges >= start + clocks);
+        join_any
+        disable fork;
+        checks++;
+        if (gain_edges == edges_before) fail($sformatf("%s: no GAIN edge within %0d clocks", what, clocks));
     endtask
 
     // Waits for the next MODE_HI edge and checks its value and its clock counted from mark.
@@ -394,6 +485,12 @@ module logic_tb #(
         #(PERIOD / 4.0);
     endtask
 
+    // Moves on to a quarter period after a given rising edge, which must lie ahead.
+    task automatic after_edge_at(input int count, input string what);
+        if (clock_edges >= count) fail($sformatf("%s: clock %0d already passed", what, count));
+        do after_edge(); while (clock_edges < count);
+    endtask
+
     task automatic set_pin(input int pin, input logic value);
         case (pin)
             PIN_CMP:   cmp_drive   = value;
@@ -433,6 +530,14 @@ module logic_tb #(
         end
     endtask
 
+    // Drives IDLE high for a count of samples, then low.
+    task automatic idle_run(input int samples, output int mark);
+        int last;
+        drive(PIN_IDLE, 1'b1, mark);
+        repeat (samples - 1) @(posedge clk);
+        drive(PIN_IDLE, 1'b0, last);
+    endtask
+
     task automatic cmp_pulse(input logic value, input int clocks);
         after_edge();
         cmp_drive = value;
@@ -453,9 +558,12 @@ module logic_tb #(
         gap        = RELEASE + clear_latency(pin) - rise_latency(pin);
         hys_before = hys_edges;
 
+        // The idle flag raises the gain here, so its case waits out the settle window and
+        // runs in high gain.
         drive(pin, 1'b1, mark);
         expect_mode_edge(1'b1, mark, rise_latency(pin), {name, " raised"});
-        repeat (HOLD) @(negedge clk);
+        repeat (HOLD + (pin == PIN_IDLE ? GAIN_UP + GAIN_SETTLE : 0)) @(negedge clk);
+        if (pin == PIN_IDLE) expect_now(1'b1, gain, "GAIN with the idle flag held");
 
         // back on the last clock of the dwell
         mode_before = mode_edges;
@@ -532,6 +640,7 @@ module logic_tb #(
         expect_now(1'b1, mode_hi, "MODE_HI 1 ns into reset");
         expect_now(1'b0, hys, "HYS 1 ns into reset");
         expect_now(1'b0, tsel, "TSEL 1 ns into reset");
+        expect_now(1'b0, gain, "GAIN 1 ns into reset");
         checks++;
         if (test_out !== 4'b0000) fail("TEST_OUT 1 ns into reset");
         #(low_ns - 1.0);
@@ -543,9 +652,17 @@ module logic_tb #(
         mark  = clock_edges;
     endtask
 
+    // ---- watchdog ----------------------------------------------------------------------
+    // A wait that never ends must fail the run, not hang it. The sequence takes about
+    // 23000 clocks.
+    initial begin
+        #(40000 * PERIOD);
+        $fatal(1, "logic_tb: the sequence did not end within 40000 clocks");
+    end
+
     // ---- sequence ----------------------------------------------------------------------
     initial begin
-        int          edges_before, hys_before, idle_before, mark, last;
+        int          edges_before, hys_before, gain_before, idle_before, mark, last, changed;
         logic [63:0] bits;
         realtime     start;
         real         faded_mv, short_null_ns, long_null_ns;
@@ -558,7 +675,8 @@ module logic_tb #(
         // The directed cases assume an empty SAT window whenever a cause returns, and fit
         // each pattern in 64 samples.
         if (RELEASE + DEBOUNCE - SAT_COUNT < SAT_WINDOW || SAT_COUNT > SAT_WINDOW
-            || IDLE_DWELL < 8 || IDLE_DWELL + DEBOUNCE > 64 || SAT_WINDOW >= 64)
+            || IDLE_DWELL < 8 || IDLE_DWELL + DEBOUNCE > 64 || SAT_WINDOW >= 64
+            || GAIN_SETTLE < 16 || GAIN_UP < 8)
             $fatal(1, "logic_tb: the directed cases do not cover these parameters");
 
         // power-on reset with the carrier at -3 dB; MODE_HI falls a release dwell after the hold-off
@@ -609,15 +727,33 @@ module logic_tb #(
         ci_db      = -3.0;
         expect_mode_within(1'b0, 0.5 + RELEASE_US, 20.0 + RELEASE_US, "40 mV at -10 dB to 20 mV at -3 dB");
 
-        // no usable carrier: the idle flag holds MODE_HI and HYS high
+        // A 1 mV carrier sets the idle flag in low gain, the gain rises GAIN_UP flag samples
+        // later, and in high gain the carrier is decided both ways.
         carrier_mv = 1.0;
         expect_mode_within(1'b1, 0.2 + DWELL_US, 4.0 + DWELL_US, "1 mV carrier");
-        expect_static(500, 1'b1, "1 mV carrier held");
+        expect_gain_within(1'b1, (GAIN_UP - 1.5) * PERIOD / 1000.0, (GAIN_UP - 0.5) * PERIOD / 1000.0,
+                           "1 mV carrier, gain up");
+        expect_mode_within(1'b0, SETTLE_US + RELEASE_US, SETTLE_US + RELEASE_US + 2.0,
+                           "1 mV at -3 dB in high gain");
+        expect_now(1'b0, hys, "HYS at 1 mV, -3 dB in high gain");
+        ci_db = -15.0;
+        expect_mode_within(1'b1, 0.4, 2.0, "1 mV, step -3 to -15 dB in high gain");
+        ci_db = -3.0;
+        expect_mode_within(1'b0, 1.0 + RELEASE_US, 20.0 + RELEASE_US, "1 mV, step -15 to -3 dB in high gain");
+
+        // under the high-gain floor the idle flag holds MODE_HI and HYS high
+        carrier_mv = 0.5;
+        expect_mode_within(1'b1, 0.2 + DWELL_US, 4.0 + DWELL_US, "0.5 mV carrier in high gain");
+        expect_static(500, 1'b1, "0.5 mV carrier held");
         expect_now(1'b1, hys, "HYS with the idle flag");
+        expect_now(1'b1, gain, "GAIN with the idle flag");
         carrier_mv = 0.0;
         expect_static(500, 1'b1, "no signal held");
+
+        // 20 mV saturates high gain, and the gain falls
         carrier_mv = 20.0;
-        expect_mode_within(1'b0, 0.2 + RELEASE_US, 20.0 + RELEASE_US, "no signal to 20 mV at -3 dB");
+        expect_gain_within(1'b0, 0.1, 1.0, "no signal to 20 mV, gain down");
+        expect_mode_within(1'b0, SETTLE_US + RELEASE_US, 20.0 + RELEASE_US, "no signal to 20 mV at -3 dB");
         #2000.0;
 
         // Envelope nulls of a 5 mV carrier at -3 dB, the case whose idle flag followed the
@@ -749,6 +885,166 @@ module logic_tb #(
         for (int pin = PIN_CMP; pin <= PIN_Q_HI; pin++)
             release_case(pin);
 
+        // ---- gain state, from high gain after the idle case ----
+        // down switch on one SAT_S sample
+        expect_now(1'b1, gain, "GAIN after the release cases");
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        gain_before  = gain_edges;
+        drive_bits(PIN_SAT_S, 64'd1, 1, mark);
+        repeat (DOWN_LATENCY + SETTLE_HIGH + 8) @(negedge clk);
+        expect_equal(gain_edges - gain_before, 1, "GAIN edges, one SAT_S sample in high gain");
+        expect_equal(gain_fall_at - mark, DOWN_LATENCY, "clock of the GAIN fall on one SAT_S sample");
+        expect_equal(mode_edges - edges_before, 2, "MODE_HI edges, down switch");
+        expect_equal(mode_rise_at - gain_fall_at, 0, "clocks from the GAIN fall to the MODE_HI rise");
+        expect_equal(mode_fall_at - gain_fall_at, SETTLE_HIGH, "clocks from the GAIN fall to the MODE_HI fall");
+        expect_equal(hys_edges - hys_before, 0, "HYS edges, down switch");
+
+        // the idle flag set for GAIN_UP - 1 samples leaves the gain low
+        edges_before = mode_edges;
+        gain_before  = gain_edges;
+        idle_run(idle_samples(GAIN_UP - 1), mark);
+        repeat (3 + 2 * DEBOUNCE + RELEASE + 8) @(negedge clk);
+        expect_equal(gain_edges - gain_before, 0, "GAIN edges, idle flag set one sample short");
+        expect_equal(mode_edges - edges_before, 2, "MODE_HI edges, idle flag set one sample short");
+
+        // set for GAIN_UP samples it raises the gain, and DEC stays high through the settle
+        // window although the flag has cleared
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        gain_before  = gain_edges;
+        idle_run(idle_samples(GAIN_UP), mark);
+        repeat (GAIN_SETTLE + DEBOUNCE + RELEASE + 16) @(negedge clk);
+        expect_equal(gain_edges - gain_before, 1, "GAIN edges, idle flag set for the up count");
+        expect_equal(gain_rise_at - mark, UP_LATENCY, "clock of the GAIN rise after the idle run");
+        expect_equal(mode_edges - edges_before, 2, "MODE_HI edges, up switch");
+        expect_equal(mode_rise_at - mark, rise_latency(PIN_IDLE), "clock of the MODE_HI rise, up switch");
+        expect_equal(hys_edges - hys_before, 2, "HYS edges, up switch");
+        expect_equal(hys_fall_at - gain_rise_at, SETTLE_HYS, "clocks from the GAIN rise to the HYS fall");
+        expect_equal(mode_fall_at - hys_fall_at, RELEASE, "clocks from the HYS fall to the MODE_HI fall, up switch");
+
+        // SAT_I and the idle flag still force MODE_HI in high gain, and lower no gain
+        gain_before = gain_edges;
+        sat_pulse(1'b1, 5, "SAT_I high for five clocks in high gain");
+        sat_pulse(1'b1, SAT_COUNT, "SAT_I high for the count in high gain");
+        edges_before = mode_edges;
+        idle_run(IDLE_DWELL, mark);
+        repeat (3 + 2 * DEBOUNCE + RELEASE + 8) @(negedge clk);
+        expect_equal(mode_edges - edges_before, 2, "MODE_HI edges, IDLE run of the dwell in high gain");
+        expect_equal(mode_rise_at - mark, rise_latency(PIN_IDLE), "clock of the MODE_HI rise, idle flag in high gain");
+        expect_equal(gain_edges - gain_before, 0, "GAIN edges from SAT_I and IDLE in high gain");
+
+        // test mode in high gain: TEST_OUT[3] is set, and falls a clock after GAIN. SAT_S
+        // stays low through the codes, because one sample lowers the gain.
+        after_edge();
+        tm = 1'b1;
+        repeat (4) @(negedge clk);
+        for (int code = 0; code < 8; code++) begin
+            if (code & 2) continue;
+            after_edge();
+            {sat_i_drive, cmp_drive} = {code[2], code[0]};
+            repeat (4) @(negedge clk);
+            checks++;
+            if (test_out !== 4'(8 + code))
+                fail($sformatf("TEST_OUT %b in high gain, expected %b", test_out, 4'(8 + code)));
+        end
+        after_edge();
+        {sat_i_drive, cmp_drive} = 2'b00;
+        repeat (20 + RELEASE) @(negedge clk);
+        gain_before = gain_edges;
+        drive_bits(PIN_SAT_S, 64'd1, 1, mark);
+        wait_gain_edge(gain_before, 8, "one SAT_S sample in test mode");
+        @(negedge clk);
+        expect_now(1'b1, test_out[3], "TEST_OUT[3] on the clock of the GAIN fall");
+        @(negedge clk);
+        expect_now(1'b0, test_out[3], "TEST_OUT[3] a clock after the GAIN fall");
+        repeat (8) @(negedge clk);
+        checks++;
+        if (test_out !== 4'b0000) fail($sformatf("TEST_OUT %b in low gain, expected 0000", test_out));
+        after_edge();
+        tm = 1'b0;
+        repeat (SETTLE_HIGH + 8) @(negedge clk);
+
+        // reset inside the settle window of an up switch
+        gain_before = gain_edges;
+        idle_run(idle_samples(GAIN_UP), mark);
+        wait_gain_edge(gain_before, 16, "up switch before the reset");
+        repeat (10) @(negedge clk);
+        reset_pulse(30.0, 0.0, mark);
+        gain_before = gain_edges;
+        expect_mode_edge(1'b0, mark, 3 + HOLDOFF + DEBOUNCE + RELEASE, "hold-off after a reset in high gain");
+        expect_equal(gain_edges - gain_before, 0, "GAIN edges after a reset in high gain");
+        expect_now(1'b0, gain, "GAIN after a reset in high gain");
+
+        // SAT_S inside the settle window of an up switch lowers no gain, and a sample on the
+        // first clock after it does
+        gain_before = gain_edges;
+        idle_run(idle_samples(GAIN_UP), mark);
+        wait_gain_edge(gain_before, 16, "up switch before SAT_S in the window");
+        changed = gain_rise_at;
+        after_edge_at(changed + 10 - DOWN_LATENCY, "SAT_S inside the window");
+        sat_s_drive = 1'b1;
+        after_edge();
+        sat_s_drive = 1'b0;
+        after_edge_at(changed + GAIN_SETTLE - DOWN_LATENCY, "SAT_S on the last clock of the window");
+        sat_s_drive = 1'b1;
+        after_edge();
+        after_edge();
+        sat_s_drive = 1'b0;
+        repeat (8) @(negedge clk);
+        expect_equal(gain_edges - gain_before, 2, "GAIN edges, SAT_S inside and after the window");
+        expect_equal(gain_fall_at - changed, GAIN_SETTLE + 1, "clocks from the GAIN rise to the fall on SAT_S");
+
+        // the idle flag set inside the settle window of a down switch: the up count starts
+        // after the window
+        gain_before = gain_edges;
+        changed     = gain_fall_at;
+        drive(PIN_IDLE, 1'b1, mark);
+        wait_gain_edge(gain_before, GAIN_SETTLE + GAIN_UP + 16, "idle flag inside the window");
+        after_edge();
+        idle_drive = 1'b0;
+        expect_equal(gain_edges - gain_before, 1, "GAIN edges, idle flag inside the window");
+        expect_equal(gain_rise_at - changed, GAIN_SETTLE + GAIN_UP,
+                     "clocks from the GAIN fall to the rise, idle flag inside the window");
+        repeat (SETTLE_HYS + RELEASE + 16) @(negedge clk);
+        expect_now(1'b0, mode_hi, "MODE_HI after the up switch");
+
+        // DEC stays low through the settle window of a down switch while CMP is high
+        edges_before = mode_edges;
+        hys_before   = hys_edges;
+        drive_bits(PIN_SAT_S, 64'd1, 1, mark);
+        cmp_drive = 1'b1;
+        repeat (SETTLE_HIGH + 8) @(negedge clk);
+        expect_equal(gain_fall_at - mark, DOWN_LATENCY, "clock of the GAIN fall, CMP high");
+        expect_equal(hys_edges - hys_before, 1, "HYS edges, CMP high in the window");
+        expect_equal(hys_rise_at - gain_fall_at, SETTLE_HYS, "clocks from the GAIN fall to the HYS rise");
+        expect_equal(mode_edges - edges_before, 1, "MODE_HI edges, CMP high in the window");
+        after_edge();
+        cmp_drive = 1'b0;
+        expect_mode_within(1'b0, 0.5 + RELEASE_US, 1.0 + RELEASE_US, "CMP low after the window");
+        repeat (20) @(negedge clk);
+
+        // An idle flag set and cleared inside the settle window of a down switch leaves DEC
+        // low, so HYS follows the flag alone.
+        gain_before = gain_edges;
+        idle_run(idle_samples(GAIN_UP), mark);
+        wait_gain_edge(gain_before, 16, "up switch before the idle flag in the window");
+        repeat (SETTLE_HYS + RELEASE + 16) @(negedge clk);
+        expect_now(1'b0, mode_hi, "MODE_HI before the down switch with DEC low");
+        drive_bits(PIN_SAT_S, 64'd1, 1, mark);
+        hys_before = hys_edges;
+        idle_run(IDLE_DWELL, last);
+        repeat (3 + 2 * DEBOUNCE + 8) @(negedge clk);
+        expect_equal(gain_fall_at - mark, DOWN_LATENCY, "clock of the GAIN fall, idle flag in the window");
+        expect_equal(hys_edges - hys_before, 2, "HYS edges, idle flag in the window");
+        expect_equal(hys_rise_at - last, 3 + IDLE_DWELL, "clock of the HYS rise, idle flag in the window");
+        expect_equal(hys_fall_at - hys_rise_at, DEBOUNCE, "HYS clocks high, idle flag in the window");
+        checks++;
+        if (hys_fall_at - gain_fall_at > GAIN_SETTLE)
+            fail("idle flag in the window: HYS fell after the window");
+        repeat (SETTLE_HIGH + 8) @(negedge clk);
+        expect_now(1'b0, mode_hi, "MODE_HI after the idle flag in the window");
+
         // a high sample inside the low run of a set flag
         restart_case(PIN_SAT_S, SAT_COUNT);
         restart_case(PIN_SAT_I, SAT_COUNT);
@@ -784,7 +1080,8 @@ module logic_tb #(
         expect_equal(hys_fall_at - last, 3 + 2 * DEBOUNCE, "clock of the HYS fall after IDLE");
         expect_equal(mode_fall_at - last, 3 + 2 * DEBOUNCE + RELEASE, "clock of the MODE_HI fall after IDLE");
 
-        // test mode: TEST_OUT follows each flag, TSEL follows TM
+        // test mode: TEST_OUT follows each flag, TSEL follows TM, low gain
+        expect_now(1'b0, gain, "GAIN before test mode");
         after_edge();
         tm = 1'b1;
         repeat (4) @(negedge clk);
@@ -843,16 +1140,19 @@ module logic_tb #(
         expect_static(3000, 1'b1, "no signal for 300 us");
 
         // no signal from reset on: the idle flag sets inside the hold-off, then MODE_HI and HYS
-        // stay high with no edge
+        // stay high with no edge, and the up count starts when the hold-off ends
         reset_pulse(30.0, 0.0, mark);
         edges_before = mode_edges;
         hys_before   = hys_edges;
+        gain_before  = gain_edges;
         repeat (HOLDOFF + DEBOUNCE + RELEASE + 3000) @(negedge clk);
         expect_equal(mode_edges - edges_before, 0, "MODE_HI edges with no signal from reset on");
         expect_equal(hys_edges - hys_before, 1, "HYS edges with no signal from reset on");
         expect_equal(hys_rise_at - mark, 5 + IDLE_DWELL, "clock of the HYS rise, no signal from reset on");
         expect_now(1'b1, mode_hi, "MODE_HI with no signal from reset on");
         expect_now(1'b1, hys, "HYS with no signal from reset on");
+        expect_equal(gain_edges - gain_before, 1, "GAIN edges with no signal from reset on");
+        expect_equal(gain_rise_at - mark, 2 + HOLDOFF + GAIN_UP, "clock of the GAIN rise, no signal from reset on");
 
         // ---- results ----
         if (checks == 0 || unknown_checks == 0)

@@ -82,6 +82,8 @@ module as_logic #(
     // ---- comparator debounce -----------------------------------------------
     // With no carrier the comparator sees offset alone, and each HYS edge it causes
     // would flip it again. DEC is therefore held high while the idle flag is set.
+    // Inside a settle window DEC keeps its value, and the samples taken there do not
+    // count towards the debounce.
     localparam int CW = $clog2(DEBOUNCE);
     logic          dec;
     logic [CW-1:0] dec_count;
@@ -183,12 +185,15 @@ module as_logic #(
     // ---- release dwell -----------------------------------------------------
     // MODE_HI rises on any cause at once but falls only after every cause has stayed
     // clear for RELEASE samples, which bounds its edge rate on signals with an envelope.
+    // A gain change is a cause on its own edge, so MODE_HI rises with GAIN rather than
+    // one clock after it.
     localparam int RW = $clog2(RELEASE);
     logic          cause;
     logic [RW-1:0] clear;
     logic          released;
+    logic          change;
 
-    assign cause = !decided | settling | dec | (|sat_flag) | idle_flag | q_hi_s;
+    assign cause = !decided | change | settling | dec | (|sat_flag) | idle_flag | q_hi_s;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -206,11 +211,18 @@ module as_logic #(
 
     // ---- gain state --------------------------------------------------------
     // The up count runs only after the hold-off, so that the held levels' rise from
-    // rest at power-up is not taken for a small carrier.
+    // rest at power-up is not taken for a small carrier. It also runs only in low gain
+    // and outside a settle window, so its last value with the flag still set is the up
+    // switch. Neither flag is looked at inside the window.
     localparam int UW = $clog2(GAIN_UP);
     localparam int GW = $clog2(GAIN_SETTLE);
     logic [UW-1:0] up_count;
     logic [GW-1:0] settle_count;
+    logic          gain_up, gain_down;
+
+    assign gain_up   = idle_flag && up_count == UW'(GAIN_UP - 1);
+    assign gain_down = gain && !settling && sat_s_s;
+    assign change    = gain_up | gain_down;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -218,28 +230,19 @@ module as_logic #(
             settling     <= 1'b0;
             up_count     <= '0;
             settle_count <= '0;
-        end else if (settling) begin
+        end else if (change) begin
+            gain     <= !gain;
+            settling <= 1'b1;
             up_count <= '0;
+        end else if (settling) begin
             if (settle_count == GW'(GAIN_SETTLE - 1)) begin
                 settling     <= 1'b0;
                 settle_count <= '0;
             end else begin
                 settle_count <= settle_count + 1'b1;
             end
-        end else if (gain) begin
-            up_count <= '0;
-            if (sat_s_s) begin
-                gain     <= 1'b0;
-                settling <= 1'b1;
-            end
-        end else if (ready && idle_flag) begin
-            if (up_count == UW'(GAIN_UP - 1)) begin
-                gain     <= 1'b1;
-                settling <= 1'b1;
-                up_count <= '0;
-            end else begin
-                up_count <= up_count + 1'b1;
-            end
+        end else if (!gain && ready && idle_flag) begin
+            up_count <= up_count + 1'b1;
         end else begin
             up_count <= '0;
         end
