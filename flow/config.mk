@@ -19,6 +19,10 @@ export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
 
 # ---- floorplan and placement -------------------------------------------------
-export DIE_AREA           = 0 0 80 80
-export CORE_AREA          = 10 10 70 70
+export DIE_AREA           = 0 0 90 90
+export CORE_AREA          = 10 10 80 80
 export PLACE_DENSITY      = 0.4
+
+# ---- hold repair -------------------------------------------------------------
+export PRE_CTS_TCL          = $(ALARMSENSE_ROOT)/flow/hold_buffers.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(ALARMSENSE_ROOT)/flow/hold_buffers.tcl
