@@ -3,7 +3,7 @@
 With the gain state, `signoff sim signoff/alarmsense.toml flow --corner tt` stopped in CTS with
 RSZ-0060 "Max buffer count reached", after 101 hold buffers at a 60 x 60 um core and 103 at
 70 x 70 um. The resizer caps one hold repair at 20 % of the instance count or 100 buffers,
-whichever is more, and as_logic has about 330 instances with its tap cells. The 0.5 ns clock
+whichever is more, and as_logic has about 320 instances with its tap cells. The 0.5 ns clock
 uncertainty of flow/constraint.sdc applies to hold too, so with the 0.2 ns hold margin each
 register-to-register path needs about two delay cells. The logic before the gain state
 already took 93 of them for 51 flops, and 65 flops need about 120. A larger core does not
