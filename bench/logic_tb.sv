@@ -934,7 +934,8 @@ module logic_tb #(
         expect_equal(mode_rise_at - mark, rise_latency(PIN_IDLE), "clock of the MODE_HI rise, idle flag in high gain");
         expect_equal(gain_edges - gain_before, 0, "GAIN edges from SAT_I and IDLE in high gain");
 
-        // test mode in high gain: TEST_OUT[3] is set, and falls a clock after GAIN
+        // test mode in high gain: TEST_OUT[3] is set, and falls a clock after GAIN. SAT_S
+        // stays low through the codes, because one sample lowers the gain.
         after_edge();
         tm = 1'b1;
         repeat (4) @(negedge clk);

@@ -16,9 +16,13 @@ KIT_LIB_DIR               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.2
 
 # ---- floorplan and placement -------------------------------------------------
-export DIE_AREA           = 0 0 100 100
-export CORE_AREA          = 10 10 90 90
+export DIE_AREA           = 0 0 90 90
+export CORE_AREA          = 10 10 80 80
 export PLACE_DENSITY      = 0.4
+
+# ---- hold repair -------------------------------------------------------------
+export PRE_CTS_TCL          = $(ALARMSENSE_ROOT)/flow/hold_buffers.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(ALARMSENSE_ROOT)/flow/hold_buffers.tcl
