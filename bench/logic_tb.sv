@@ -351,44 +351,37 @@ module logic_tb #(
         if (actual != value) fail($sformatf("%s is %0d, expected %0d", what, actual, value));
     endtask
 
-    // Waits for MODE_HI to reach a value within a time, and checks the wait's bounds.
-    task automatic expect_mode_within(input logic value, input real least_us, input real most_us,
-                                      input string what);
+    // Waits for MODE_HI, or GAIN when on_gain is set, to reach a value within a time,
+    // and checks the wait's bounds.
+    task automatic expect_within(input bit on_gain, input logic value, input real least_us,
+                                 input real most_us, input string what);
         realtime start, taken;
+        string   pin;
+        pin   = on_gain ? "GAIN" : "MODE_HI";
         start = $realtime;
         fork
-            wait (mode_hi === value);
+            wait ((on_gain ? gain : mode_hi) === value);
             #(most_us * 1000.0 + 1.0);
         join_any
         disable fork;
         taken = ($realtime - start) / 1000.0;
         checks++;
-        if (mode_hi !== value)
-            fail($sformatf("%s: MODE_HI not %b within %.2f us", what, value, most_us));
+        if ((on_gain ? gain : mode_hi) !== value)
+            fail($sformatf("%s: %s not %b within %.2f us", what, pin, value, most_us));
         else if (taken < least_us)
-            fail($sformatf("%s: MODE_HI %b after %.2f us, sooner than %.2f us", what, value, taken, least_us));
+            fail($sformatf("%s: %s %b after %.2f us, sooner than %.2f us", what, pin, value, taken, least_us));
         else
-            $display("%s: MODE_HI %b after %.2f us", what, value, taken);
+            $display("%s: %s %b after %.2f us", what, pin, value, taken);
     endtask
 
-    // The same for GAIN.
+    task automatic expect_mode_within(input logic value, input real least_us, input real most_us,
+                                      input string what);
+        expect_within(1'b0, value, least_us, most_us, what);
+    endtask
+
     task automatic expect_gain_within(input logic value, input real least_us, input real most_us,
                                       input string what);
-        realtime start, taken;
-        start = $realtime;
-        fork
-            wait (gain === value);
-            #(most_us * 1000.0 + 1.0);
-        join_any
-        disable fork;
-        taken = ($realtime - start) / 1000.0;
-        checks++;
-        if (gain !== value)
-            fail($sformatf("%s: GAIN not %b within %.2f us", what, value, most_us));
-        else if (taken < least_us)
-            fail($sformatf("%s: GAIN %b after %.2f us, sooner than %.2f us", what, value, taken, least_us));
-        else
-            $display("%s: GAIN %b after %.2f us", what, value, taken);
+        expect_within(1'b1, value, least_us, most_us, what);
     endtask
 
     // Waits at most a count of clocks for a GAIN edge after the count of edges given.

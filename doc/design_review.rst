@@ -524,7 +524,7 @@ what the channel holds now and which runs cover each finding.
      - The high-gain shunt across each degeneration string is sized with that impedance
        included; HYS steps a part of the shunt, near 1.37 dB.
      - gain_step_s and gain_step_i at every corner (13.00 / 12.98 dB at tt, 13.78 / 13.75 dB
-       at ss_cold, 12.10 / 12.09 dB at ff_hot, signoff sim of amp_ac on 1d17e35) and
+       at ss_cold, 12.10 / 12.09 dB at ff_hot, signoff sim of amp_ac on 1d17e35, schematic) and
        hys_step_high (1.34 to 1.42 dB).
    * - G5
      - Near the floor the followers average the noise's mean square, so a peak referral of the

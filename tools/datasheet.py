@@ -501,9 +501,13 @@ def build(root):
             "![as_core layout](core_layout.png)", "",
             "## 12. Known limits", "",
             "The limits below are known and are not met or not built.", "",
-            f"- Sensitivity (stretch row, at most 2.5 mV) is missed at {min(floor):.2f} to {max(floor):.2f} mV over the "
-            "corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as "
-            "interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).",
+            (f"- Sensitivity (stretch row, at most 2.5 mV) is missed at {min(floor):.2f} to {max(floor):.2f} mV over the "
+             "corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as "
+             "interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6)."
+             if max(floor) > 2.5 else
+             f"- Sensitivity reads {min(floor):.2f} to {max(floor):.2f} mV over the corners with the gain switch, but "
+             "the sensitivity bench's trials do not yet leave room for an up switch, its settle window and the "
+             "release dwell, so the figure is not yet read as the high-gain floor."),
             "- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its "
             f"sensitivity reads {min(above):.2f} to {max(above):.2f} mV above the sensitivity row at the same corner "
             "(sections 5 and 7).",

@@ -116,7 +116,7 @@ outputs of 0.53 to 0.58 mV on the extracted core (at most 1 mV). Its area is 357
 doc/core_layout.png shows it: the hold-capacitor array with dummy columns, the follower quad and
 the two bleed stacks, and the preamplifier's pairs in ABBA groups with dummies.
 
-The four planted faults failed their rows in the clean-clone run of 007f5f8 (section 5), and the logic fault fails the new logic testbench with 166 failures (signoff sim of the fault patch on a copy). tests/faults/lpf_bridge_crossed.patch
+The four planted faults failed their rows in the clean-clone run of 007f5f8 (section 5), and the logic fault fails the logic testbench with 212 failures (tools/logic_bench.py on a copy of 1d17e35 with the fault patch). tests/faults/lpf_bridge_crossed.patch
 cross-wires the filter's bridging capacitors and fails the rejection row. The layout fault
 tests/faults/core_load_link.patch links two segments of a preamplifier load in the layout
 script, and the offset row on the extracted core fails.
