@@ -46,26 +46,16 @@ voltage.
 
 ## 2. Results
 
-A clean-clone `.ci/run` of commit 1d17e35 (the gain switch in as_amp and as_logic, 2026-12-23)
-passed the channel's spec check, 30 of 30 items, in 5072 s. Its faults and the core's sign-off
-were still running when this text was written, so the run's verdict, wall time and CPU time are
-not recorded here. From its spec check (schematic with the extracted core): threshold -8.906 /
--8.531 / -9.281 dB at tt / ss_cold / ff_hot, settling 9.151 / 9.551 / 8.751 us, sensitivity
-0.750 / 0.631 / 0.931 mV, gain_step_s 13.00 / 13.78 / 12.10 dB, gain_step_i 12.98 / 13.75 /
-12.09 dB, hys_step_high 1.390 / 1.419 / 1.336 dB, stability 54.6 / 56.2 / 55.2 deg, power
-1.708 mW, model agreement 0.219 dB, flow slack 0.050 ns. The table below is from the earlier run.
-
-
-The figures below come from one run of `.ci/run` on a clean clone of commit dd6e31c
+The figures below come from one run of `.ci/run` on a clean clone of commit 318ab5e
 (`signoff run signoff/alarmsense.toml`, then `signoff run signoff/core.toml`, 2026-12-23), which
-holds the dwells of as_logic and the envelope bench. It exited 0 with SIGNOFF PASS for the
-channel (28 of 28 spec items, 4 of 4 faults caught) and for the core, in 5210 s and 554.2 CPU
-minutes on 8 cores, over the aim of 30 minutes and 200 CPU minutes (signoff/pending, ci_time). The table gives each row's
-worst figure at each corner. tools/results_table.py wrote it from that run's spec/table.md and
-spec/values.csv. The offset row is the 3-sigma range of 30 mismatch samples at tt, the
-amp_offset rows the 3-sigma ranges of 30 samples at tt and at ss_cold, and ratio_mismatch the
-sigma of 30 samples at tt. envelope_hold runs at tt in CI. Runs of its bench by `signoff sim`
-at ss_cold and ff_hot on 943b680 met it too.
+holds the gain switch in as_amp and as_logic. It exited 0 with SIGNOFF PASS for the channel
+(30 of 30 spec items in 4752 s, 4 of 4 faults caught in 1224 s) and for the core, in 6010 s and
+628.2 CPU minutes on 8 cores, over the aim of 30 minutes and 200 CPU minutes (signoff/pending,
+ci_time). The table gives each row's worst figure at each corner. tools/results_table.py wrote it
+from that run's spec/table.md and spec/values.csv. The offset row is the 3-sigma range of 30
+mismatch samples at tt, the amp_offset rows the 3-sigma ranges of 30 samples at tt and at
+ss_cold (low gain), and ratio_mismatch the sigma of 30 samples at tt. envelope_hold no longer runs
+in CI; make envelope runs it at the three corners, and it has not been run on the gain switch.
 
 as_core is drawn, and every bench that contains it simulated Magic's extraction of the layout
 (capacitance only), while the other blocks are schematics with junction areas and estimated wire
@@ -79,36 +69,39 @@ common-mode loop in the schematic of as_preamp, so its figure is schematic.
 | decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
-| rejection | at least 30 | 43.9 | 40.42 | 44.16 | dB | schematic, extracted core | met on the schematic |
+| rejection | at least 30 | 44.28 | 40.7 | 44.64 | dB | schematic, extracted core | met on the schematic |
 | settling | at most 20 | 9.151 | 9.551 | 8.751 | us | schematic, extracted core | met on the schematic |
-| power | at most 2.5 | 1.705 |  |  | mW | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.708 |  |  | mW | schematic, extracted core | met on the schematic |
 | model_agreement |  | 0.2188 |  |  | dB | schematic, extracted core |  |
 | threshold_model | at least -11, at most -7 | -8.766 |  |  | dB | schematic, extracted core | met on the schematic |
 | function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
-| stability | at least 45 | 54.58 | 56.16 | 55.16 | deg | schematic | met on the schematic |
+| stability | at least 45 | 54.57 | 56.16 | 55.16 | deg | schematic | met on the schematic |
 | startup | at most 10 | 0 | 0.05796 | 0 | us | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_routed | at most 0 | 0 |  |  |  | configured | met |
-| flow_slack | at least 0 | 0.1902 |  |  | ns | configured | met |
-| sensitivity | at most 2.5 | 3.626 | 3.326 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
+| flow_slack | at least 0 | 0.2121 |  |  | ns | configured | met |
+| sensitivity | at most 2.5 | 0.7499 | 0.631 | 0.9306 | mV | schematic, extracted core | met on the schematic (stretch) |
 | hysteresis | at least 0.5, at most 3 | 1.688 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
 | saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
-| envelope_hold | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | vsat_margin | at least 3 | 3.895 | 4.083 | 3.69 | dB | schematic | met on the schematic |
-| sat_hysteresis | at least 10 | 23.09 | 20.3 | 27.24 | mV | schematic | met on the schematic |
-| test_path | at least -0.5, at most 0.5 | 0.01092 | 0.01018 | 0.01201 | dB | schematic | met on the schematic |
-| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.416 | 1.344 | dB | schematic | met on the schematic |
-| ratio_mismatch | at most 0.333 | 0.225 |  |  | dB | schematic | met on the schematic |
-| amp_offset_s | at least -100, at most 100 | -20.9 to 11.62 | -43.7 to 37.86 |  | mV | schematic | met on the schematic |
-| amp_offset_i | at least -100, at most 100 | -26.73 to 15.18 | -29.1 to 16.36 |  | mV | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.08 | 20.3 | 27.24 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.01053 | 0.00984 | 0.01182 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.389 | 1.415 | 1.341 | dB | schematic | met on the schematic |
+| gain_step_s | at least 12, at most 14 | 13 | 13.78 | 12.1 | dB | schematic | met on the schematic |
+| gain_step_i | at least 12, at most 14 | 12.98 | 13.75 | 12.09 | dB | schematic | met on the schematic |
+| hys_step_high | at least 1.2, at most 1.5 | 1.39 | 1.419 | 1.336 | dB | schematic | met on the schematic |
+| ratio_mismatch | at most 0.333 | 0.2114 |  |  | dB | schematic | met on the schematic |
+| amp_offset_s | at least -100, at most 100 | -30.25 to 16.46 | -34.76 to 21.5 |  | mV | schematic | met on the schematic |
+| amp_offset_i | at least -100, at most 100 | -22.03 to 13.32 | -24.17 to 14.51 |  | mV | schematic | met on the schematic |
 
-The sensitivity stretch row is missed. Its figure is now the carrier floor of the idle flag,
-below which MODE_HI is held high as the safe mode (notes/logic-idle-oscillation.md). It stands in
-signoff/pending.
+The sensitivity stretch row is met at 0.63 to 0.93 mV with the gain switch. The sensitivity
+bench's trials do not yet leave room for an up switch, its settle window and the release dwell,
+so the path of its search through the two gains has not been read (signoff/pending,
+sensitivity_high).
 
 In the clean-clone run of 007f5f8 the drawn core passed signoff/core.toml at the three corners: zero DRC errors in KLayout and
 Magic, an LVS match of 104 devices and 11 ports, and the Schmitt window referred to the detector
@@ -149,9 +142,10 @@ The tester table (doc/tester.md) is from make tester STEP=all at tt, ss_cold and
 sweep, in steps of 0.5 mV, found 4.5, 4.0 and 4.5 mV, the idle floor of each corner.
 
 The signals with an envelope are judged by the envelope bench, whose 16-tone carrier and
-interferer each have the RMS of a single tone of the stated peak. Besides the tt run of CI, runs
-of the same bench by signoff sim at ss_cold and ff_hot on 943b680 met envelope_hold, with no
-MODE_HI edge in the judged part of any stretch. Near the threshold (doc/envelope.md, make envelope
+interferer each have the RMS of a single tone of the stated peak. Its last runs, in the CI run of
+dd6e31c at tt and by signoff sim at ss_cold and ff_hot on 943b680 (both before the gain switch),
+met envelope_hold, with no MODE_HI edge in the judged part of any stretch. It now runs outside CI,
+in make envelope. Near the threshold (doc/envelope.md, make envelope
 at tt on 943b680) MODE_HI made 4 edges in about 100 us at C-I = -6 dB at 5, 8 and 10 mV, none at
 -12 dB, and none at 8 and 20 mV at -3 dB. The 20 mV case peaks near 38 mV, past the top of the
 tone range, and is recorded only. notes/logic-envelope-chatter.md weighs a slower bleed and an

@@ -88,7 +88,7 @@ ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 ## 4. Electrical characteristics
 
-The table below gives the least, typical and greatest figure over the three corners from the clean-clone .ci/run of 007f5f8 (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-22).
+The table below gives the least, typical and greatest figure over the three corners from the clean-clone .ci/run of 318ab5e (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-23).
 The offset row is the 3-sigma range of 30 mismatch samples at tt, and ratio_mismatch the sigma of 30
 samples at tt, so both have no corner spread. The amp_offset rows are the 3-sigma ranges of 30 samples
 at tt and at ss_cold.
@@ -97,28 +97,31 @@ at tt and at ss_cold.
 |---|---|---|---|---|---|---|
 | MODE_HI threshold, C-I with a 20 mV peak carrier, bisection to 0.25 dB, on the extracted core | threshold | -9.281 | -8.906 | -8.531 | at least -11, at most -7 | dB |
 | Decision offset referred to the peak-detector outputs, mean and 3 sigma of mismatch, extracted core | offset | -3.85 |  | 3.726 | at least -8, at most 8 | mV |
-| Carrier path (filter and Amp_S): gain at 5 MHz over gain at 20 MHz, schematic | rejection | 40.42 | 43.9 | 44.16 | at least 30 | dB |
-| MODE_HI settles, debounce included, after C-I steps -3 to -15 dB and back, 20 mV carrier | settling | 2.351 | 2.751 | 3.151 | at most 20 | us |
-| Supply power of the whole macro, analog and logic, with signals applied | power | 1.703 | 1.703 | 1.703 | at most 2.5 | mW |
+| Carrier path (filter and Amp_S): gain at 5 MHz over gain at 20 MHz, schematic | rejection | 40.7 | 44.28 | 44.64 | at least 30 | dB |
+| MODE_HI settles, debounce included, after C-I steps -3 to -15 dB and back, 20 mV carrier | settling | 8.751 | 9.151 | 9.551 | at most 20 | us |
+| Supply power of the whole macro, analog and logic, with signals applied | power | 1.708 | 1.708 | 1.708 | at most 2.5 | mW |
 | Verilog-A model against transistors on the threshold, |model - transistors| | model_agreement | 0.2188 | 0.2188 | 0.2188 | at most 0.5 | dB |
 | The threshold row read from the model fitted to this corner's block runs | threshold_model | -8.766 | -8.766 | -8.766 | at least -11, at most -7 | dB |
-| Least phase margin over every feedback loop of the macro (each common-mode feedback loop) | stability | 54.58 | 54.58 | 56.16 | at least 45 | deg |
+| Least phase margin over every feedback loop of the macro (each common-mode feedback loop) | stability | 54.57 | 54.57 | 56.16 | at least 45 | deg |
 | Self-biased current reference reaches 90% of its final current after the supply ramps, worst of fast and slow ramps | startup | 0 | 0 | 0.05796 | at most 10 | us |
-| Worst setup or hold slack at the slow and fast corners with a 5% derate | flow_slack | 0.213 | 0.213 | 0.213 | at least 0 | ns |
-| Smallest carrier at which MODE_LO at -3 dB and MODE_HI at -15 dB are both correct | sensitivity | 3.326 | 3.626 | 3.705 | at most 2.5 | mV |
+| Worst setup or hold slack at the slow and fast corners with a 5% derate | flow_slack | 0.2121 | 0.2121 | 0.2121 | at least 0 | ns |
+| Smallest carrier at which MODE_LO at -3 dB and MODE_HI at -15 dB are both correct | sensitivity | 0.631 | 0.7499 | 0.9306 | at most 2.5 | mV |
 | C-I between MODE_HI rising and falling, 20 mV carrier | hysteresis | 1.688 | 1.688 | 1.875 | at least 0.5, at most 3 | dB |
 | VSAT read as a PD-input amplitude, over the 250 mV level of the 20 mV carrier | vsat_margin | 3.69 | 3.895 | 4.083 | at least 3 | dB |
-| Hysteresis of each saturation comparator | sat_hysteresis | 20.3 | 23.09 | 27.24 | at least 10 | mV |
-| Amp_I gain at 20 MHz through the TEST pair with TSEL high, less the signal pair's | test_path | 0.01018 | 0.01092 | 0.01201 | at least -0.5, at most 0.5 | dB |
-| Amp_I gain step while HYS is high | hys_step | 1.344 | 1.392 | 1.416 | at least 1.2, at most 1.5 | dB |
-| 3 sigma of the gain ratio at most 1 dB: filter and Amp_S at 5 MHz over Amp_I at 20 MHz, sigma of 30 mismatch samples | ratio_mismatch | 0.225 | 0.225 | 0.225 | at most 0.333 | dB |
-| Amp_S resting differential across its load string (XOP less XON), mean and 3 sigma of 30 mismatch samples | amp_offset_s | -43.7 |  | 37.86 | at least -100, at most 100 | mV |
-| Amp_I resting differential across its load string (XOP less XON), mean and 3 sigma of 30 mismatch samples | amp_offset_i | -29.1 |  | 16.36 | at least -100, at most 100 | mV |
+| Hysteresis of each saturation comparator | sat_hysteresis | 20.3 | 23.08 | 27.24 | at least 10 | mV |
+| Amp_I gain at 20 MHz through the TEST pair with TSEL high, less the signal pair's | test_path | 0.00984 | 0.01053 | 0.01182 | at least -0.5, at most 0.5 | dB |
+| Amp_I gain step while HYS is high | hys_step | 1.341 | 1.389 | 1.415 | at least 1.2, at most 1.5 | dB |
+| Amp_S gain at 5 MHz with GAIN high, less its gain with GAIN low | gain_step_s | 12.1 | 13 | 13.78 | at least 12, at most 14 | dB |
+| Amp_I gain at 20 MHz with GAIN high, less its gain with GAIN low | gain_step_i | 12.09 | 12.98 | 13.75 | at least 12, at most 14 | dB |
+| Amp_I gain step while HYS is high, with GAIN high | hys_step_high | 1.336 | 1.39 | 1.419 | at least 1.2, at most 1.5 | dB |
+| 3 sigma of the gain ratio at most 1 dB: filter and Amp_S at 5 MHz over Amp_I at 20 MHz, sigma of 30 mismatch samples | ratio_mismatch | 0.2114 | 0.2114 | 0.2114 | at most 0.333 | dB |
+| Amp_S resting differential across its load string (XOP less XON), mean and 3 sigma of 30 mismatch samples | amp_offset_s | -34.76 |  | 21.5 | at least -100, at most 100 | mV |
+| Amp_I resting differential across its load string (XOP less XON), mean and 3 sigma of 30 mismatch samples | amp_offset_i | -24.17 |  | 14.51 | at least -100, at most 100 | mV |
 | Schmitt window referred to the peak-detector outputs, extracted core | window | 0.5341 | 0.5374 | 0.5775 | at most 1 | mV |
 
 ## 5. Results at every corner
 
-The rows below come from the clean-clone .ci/run of 007f5f8 (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-22). The From column
+The rows below come from the clean-clone .ci/run of 318ab5e (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-23). The From column
 names the netlist. A row marked schematic, extracted core was simulated with the drawn core as
 extracted from its layout (capacitance only) and the other blocks as schematics with junction areas
 and estimated wire loads. signoff calls such a row met on the schematic.
@@ -129,31 +132,34 @@ and estimated wire loads. signoff calls such a row met on the schematic.
 | decide_5mv_lo | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | decide_5mv_hi | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | offset | at least -8, at most 8 | -3.85 to 3.726 |  |  | mV | schematic, extracted core | met on the schematic |
-| rejection | at least 30 | 43.9 | 40.42 | 44.16 | dB | schematic, extracted core | met on the schematic |
-| settling | at most 20 | 2.751 | 3.151 | 2.351 | us | schematic, extracted core | met on the schematic |
-| power | at most 2.5 | 1.703 |  |  | mW | schematic, extracted core | met on the schematic |
+| rejection | at least 30 | 44.28 | 40.7 | 44.64 | dB | schematic, extracted core | met on the schematic |
+| settling | at most 20 | 9.151 | 9.551 | 8.751 | us | schematic, extracted core | met on the schematic |
+| power | at most 2.5 | 1.708 |  |  | mW | schematic, extracted core | met on the schematic |
 | model_agreement | at most 0.5 | 0.2188 |  |  | dB | schematic | met on the schematic |
 | threshold_model | at least -11, at most -7 | -8.766 |  |  | dB | schematic | met on the schematic |
 | function_typ | at least 1 | 1 |  |  |  | schematic, extracted core | met on the schematic |
 | function | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
-| stability | at least 45 | 54.58 | 56.16 | 55.16 | deg | schematic | met on the schematic |
+| stability | at least 45 | 54.57 | 56.16 | 55.16 | deg | schematic | met on the schematic |
 | startup | at most 10 | 0 | 0.05796 | 0 | us | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | schematic | met |
 | logic_reset | at most 0 | 0 |  |  |  | schematic | met |
 | flow_routed | at most 0 | 0 |  |  |  | schematic | met |
-| flow_slack | at least 0 | 0.213 |  |  | ns | schematic | met |
-| sensitivity | at most 2.5 | 3.626 | 3.326 | 3.705 | mV | schematic, extracted core | missed on the schematic (stretch) |
+| flow_slack | at least 0 | 0.2121 |  |  | ns | schematic | met |
+| sensitivity | at most 2.5 | 0.7499 | 0.631 | 0.9306 | mV | schematic, extracted core | met on the schematic (stretch) |
 | hysteresis | at least 0.5, at most 3 | 1.688 | 1.875 | 1.688 | dB | schematic, extracted core | met on the schematic (stretch) |
 | saturation_flags | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | saturation_quiet | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | idle | at least 1 | 1 | 1 | 1 |  | schematic, extracted core | met on the schematic |
 | vsat_margin | at least 3 | 3.895 | 4.083 | 3.69 | dB | schematic | met on the schematic |
-| sat_hysteresis | at least 10 | 23.09 | 20.3 | 27.24 | mV | schematic | met on the schematic |
-| test_path | at least -0.5, at most 0.5 | 0.01092 | 0.01018 | 0.01201 | dB | schematic | met on the schematic |
-| hys_step | at least 1.2, at most 1.5 | 1.392 | 1.416 | 1.344 | dB | schematic | met on the schematic |
-| ratio_mismatch | at most 0.333 | 0.225 |  |  | dB | schematic | met on the schematic |
-| amp_offset_s | at least -100, at most 100 | -20.9 to 11.62 | -43.7 to 37.86 |  | mV | schematic | met on the schematic |
-| amp_offset_i | at least -100, at most 100 | -26.73 to 15.18 | -29.1 to 16.36 |  | mV | schematic | met on the schematic |
+| sat_hysteresis | at least 10 | 23.08 | 20.3 | 27.24 | mV | schematic | met on the schematic |
+| test_path | at least -0.5, at most 0.5 | 0.01053 | 0.00984 | 0.01182 | dB | schematic | met on the schematic |
+| hys_step | at least 1.2, at most 1.5 | 1.389 | 1.415 | 1.341 | dB | schematic | met on the schematic |
+| gain_step_s | at least 12, at most 14 | 13 | 13.78 | 12.1 | dB | schematic | met on the schematic |
+| gain_step_i | at least 12, at most 14 | 12.98 | 13.75 | 12.09 | dB | schematic | met on the schematic |
+| hys_step_high | at least 1.2, at most 1.5 | 1.39 | 1.419 | 1.336 | dB | schematic | met on the schematic |
+| ratio_mismatch | at most 0.333 | 0.2114 |  |  | dB | schematic | met on the schematic |
+| amp_offset_s | at least -100, at most 100 | -30.25 to 16.46 | -34.76 to 21.5 |  | mV | schematic | met on the schematic |
+| amp_offset_i | at least -100, at most 100 | -22.03 to 13.32 | -24.17 to 14.51 |  | mV | schematic | met on the schematic |
 
 The core's own row, on its extracted netlist alone, is below.
 
@@ -393,8 +399,8 @@ and the preamplifier's pairs in ABBA groups with dummies.
 
 The limits below are known and are not met or not built.
 
-- Sensitivity (stretch row, at most 2.5 mV) is missed at 3.33 to 3.70 mV over the corners. Below the idle flag's carrier floor MODE_HI is held high, so a weaker carrier is reported as interference. The floor moves with mismatch, and 8 of 10 samples at 2.5 mV held MODE_HI (section 6).
-- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its sensitivity reads 0.67 to 0.87 mV above the sensitivity row at the same corner (sections 5 and 7).
+- Sensitivity reads 0.63 to 0.93 mV over the corners with the gain switch, but the sensitivity bench's trials do not yet leave room for an up switch, its settle window and the release dwell, so the figure is not yet read as the high-gain floor.
+- The tester sweep's levels are 0.5 mV apart and each starts from MODE_HI with the idle flag set. Its sensitivity reads 3.37 to 3.75 mV above the sensitivity row at the same corner (sections 5 and 7).
 - After each TM edge MODE_HI pulses high for up to 12.85 us, and the tester must wait before judging (section 7).
 - Power is given at tt alone.
 - The gain switch is built in the amplifiers and the logic, and its amplifier rows are judged, but its

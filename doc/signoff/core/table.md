@@ -1,4 +1,4 @@
-# run: the clean-clone .ci/run of 007f5f8 (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-22)
+# run: the clean-clone .ci/run of 318ab5e (signoff run of signoff/alarmsense.toml and signoff/core.toml, 2026-12-23)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
